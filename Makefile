@@ -1,0 +1,41 @@
+# Geobal
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := sparam noise tran harmonic supply bias
+
+.PHONY: all typical test deps pytest signoff pending clean
+
+all: typical
+
+# install the pinned Python packages
+deps:
+	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
+
+# every bench at the typical corner, on the schematic
+typical:
+	@mkdir -p build
+	@for bench in $(BENCHES); do \
+	  echo "== $$bench at typ"; \
+	  signoff sim signoff/geobal.toml $$bench --corner typ > build/typical.$$bench.log 2>&1 || { cat build/typical.$$bench.log; exit 1; }; \
+	done
+	@$(PYTHON) scripts/typical_table.py build/typical.*.log
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# every configuration, whole
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+test: deps pytest signoff pending
+
+clean:
+	rm -rf build

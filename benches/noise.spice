@@ -1,0 +1,21 @@
+Geobal noise figure around 5.2 GHz
+.include ../cells/geobal.spice
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref vdd iref dc 50u
+
+* noiseless source and loads, source noise added at 290 K afterwards
+vin emf 0 dc 0 ac 1
+rsrc emf rfin 50 noisy=0
+rloadp outp 0 50 noisy=0
+rloadm outm 0 50 noisy=0
+
+xdut rfin outp outm iref vdd 0 geobal
+
+.control
+noise v(outp,outm) vin lin 41 4.2G 6.2G
+setplot noise1
+wrdata noise.dat inoise_spectrum onoise_spectrum
+.endc
+.end

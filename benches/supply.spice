@@ -1,0 +1,23 @@
+Geobal supply current from power-up
+.include ../cells/geobal.spice
+
+* supply and reference ramp up together in 200 ns
+vdd vdd 0 pwl(0 0 200n {vdd})
+iref vdd iref pwl(0 0 200n 50u)
+
+vin emf 0 dc 0
+rsrc emf rfin 50
+rloadp outp 0 50
+rloadm outm 0 50
+
+xdut rfin outp outm iref vdd 0 geobal
+
+.control
+save vdd#branch
+tran 1n 3u uic
+* iref is drawn from vdd, so it is counted here
+meas tran idd_avg avg vdd#branch from=2.5u to=3u
+let idd_ma = -idd_avg*1000
+print idd_ma
+.endc
+.end

@@ -1,0 +1,25 @@
+Geobal transient gain of a -40 dBm tone at 5.2 GHz
+.include ../cells/geobal.spice
+
+* -40 dBm available from 50 ohm
+.param amp=6.3246m
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref vdd iref dc 50u
+
+vin emf 0 dc 0 sin(0 {amp} 5.2G)
+rsrc emf rfin 50
+rloadp outp 0 50
+rloadm outm 0 50
+
+xdut rfin outp outm iref vdd 0 geobal
+
+.control
+save emf outp outm
+* settle 2 ns, then 13 periods
+tran 1p 4.5n 2n
+linearize emf outp outm
+wrdata tran.dat v(emf) v(outp) v(outm)
+.endc
+.end
