@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise tran harmonic supply bias
 
-.PHONY: all typical test deps pytest signoff pending clean
+.PHONY: all typical plots test deps pytest signoff pending clean
 
 all: typical
 
@@ -20,6 +20,10 @@ typical:
 	  signoff sim signoff/geobal.toml $$bench --corner typ > build/typical.$$bench.log 2>&1 || { cat build/typical.$$bench.log; exit 1; }; \
 	done
 	@$(PYTHON) scripts/typical_table.py build/typical.*.log
+
+# curves of the typical runs, after make typical
+plots:
+	$(PYTHON) scripts/plot_typical.py doc/typical.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests

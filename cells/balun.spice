@@ -3,7 +3,7 @@
 .subckt balun in vbin dp dm vbal vss
 
 * interstage coupling
-xcc in vbin cap_cmim w=10.6u l=10.6u ; 0.17 pF, with Ld and Lt it steps the LNA drain down to the common-gate input
+xcc in vbin cap_cmim w=11.05u l=11.05u ; 0.18 pF, with Ld and Lt it steps the LNA drain down to the common-gate input
 
 * gate coupling and AC ground
 xcci vbin g1 cap_cmim w=44.8u l=44.8u ; 3 pF, 0.5 dB divider loss against the gate of MB1

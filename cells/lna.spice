@@ -7,7 +7,7 @@ xcin in gate cap_cmim w=44.8u l=44.8u ; 3 pF, its 10 ohm at 5.2 GHz is taken up 
 xrb vb gate vss rppd w=0.5u l=19.5u ; 10 kohm, far above the gate impedance so its noise stays small
 
 * added input capacitance
-xcex gate src cap_cmim w=7.9u l=7.9u ; 94 fF, a third of the input capacitance, so gate growth in extraction moves the match less
+xcex gate src cap_cmim w=6.8u l=6.8u ; 70 fF, a third of the input capacitance, so gate growth in extraction moves the match less
 
 * input device
 * Write each finger as its own instance, as the extraction does. One instance with ng=40 shows about

@@ -14,17 +14,17 @@ Timed with ``signoff sim signoff/geobal.toml BENCH --corner typ``, one bench at 
    * - Bench
      - Wall time
    * - ``sparam``
-     - 11.2 s
+     - 12.2 s
    * - ``noise``
      - 1.5 s
    * - ``tran``
-     - 24.5 s
+     - 28.7 s
    * - ``harmonic``
-     - 125.4 s
+     - 158.3 s
    * - ``supply``
-     - 15.1 s
+     - 15.9 s
    * - ``bias``
-     - 14.8 s
+     - 17.4 s
 
 The ``harmonic`` bench runs five transients of 4.5 ns with a 1 ps step through about 130 non-quasi-static RF fingers, so it is the longest run, and it sets the length of a whole sign-off run.
 
@@ -38,8 +38,8 @@ Whole runs
      - Wall time
      - CPU time
    * - ``signoff run signoff/geobal.toml``
-     - 3 min 28 s
-     - 15 min 24 s
+     - 3 min 50 s
+     - 17 min 14 s
    * - ``.ci/run`` on a fresh clone
      - CI_WALL
      -

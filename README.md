@@ -22,19 +22,19 @@ Every figure below comes from the schematic (transistors with the kit's models, 
 
 | Figure | Limit | typ | Worst corner | Where |
 |---|---|---|---|---|
-| Sds21 at 5.2 GHz | at least 9 dB | 15.06 dB | 12.65 dB | slow_hot |
-| Noise figure at 5.2 GHz | at most 5.0 dB | 2.08 dB | 2.71 dB | slow_hot |
-| S11, 5.15 to 5.35 GHz | at most -8 dB | -15.2 dB | -13.3 dB | slow_hot |
-| Imbalance, 3 sigma of 40 samples | within 1.0 dB | | -0.16 to 0.21 dB | slow_cold |
-| Phase error, 3 sigma of 40 samples | within 6 deg | | -0.19 to 0.34 deg | slow_cold |
+| Sds21 at 5.2 GHz | at least 9 dB | 16.55 dB | 13.77 dB | slow_hot |
+| Noise figure at 5.2 GHz | at most 5.0 dB | 2.02 dB | 2.62 dB | slow_hot |
+| S11, 5.15 to 5.35 GHz | at most -8 dB | -17.7 dB | -15.8 dB | slow_hot |
+| Imbalance, 3 sigma of 40 samples | within 1.0 dB | | -0.18 to 0.20 dB | slow_cold |
+| Phase error, 3 sigma of 40 samples | within 6 deg | | -0.45 to 0.08 deg | slow_cold |
 | Mu, 0.1 to 20 GHz | above 1 | 1.00006 | 1.00005 | fast_cold |
-| Scs21, 0.1 to 20 GHz | below 0 dB | -11.8 dB | -10.8 dB | fast_cold |
-| Supply current, `iref` included | at most 11 mA | 6.16 mA | | typ only |
-| Transient gain of a -40 dBm tone | at least 9 dB | 15.04 dB | 12.64 dB | slow_hot |
+| Scs21, 0.1 to 20 GHz | below 0 dB | -15.7 dB | -15.3 dB | fast_cold |
+| Supply current, `iref` included | at most 11 mA | 6.11 mA | | typ only |
+| Transient gain of a -40 dBm tone | at least 9 dB | 16.54 dB | 13.76 dB | slow_hot |
 | IIP3 | at least -15 dBm, model | not measured | | model not built |
 | Model against transistors | at most 0.5 dB | not measured | | model not built |
 
-The transient gain at typ is within 0.02 dB of Sds21, as it must be, since both are referred to the available power of the source. Mu is least at 0.1 GHz, where it tends to 1/abs(S22) of the nearly lossless output L-sections; it is printed with six significant digits for that reason.
+The bias network is fed from `iref` and holds no self-biased loop, so it needs no start-up circuit. The `supply` and `bias` benches start from power-up with the supply and the reference ramping together. The transient gain at typ is within 0.01 dB of Sds21, as it must be, since both are referred to the available power of the source. Mu is least at 0.1 GHz, where it tends to 1/abs(S22) of the nearly lossless output L-sections; it is printed with six significant digits for that reason.
 
 ### Balance and bias with no mismatch
 
@@ -42,26 +42,30 @@ The balance of the balun with no mismatch, from the `sparam` runs of the same si
 
 | Corner | Imbalance | Phase error |
 |---|---|---|
-| typ | -0.120 dB | 0.14 deg |
-| slow_hot | -0.100 dB | -1.08 deg |
-| slow_cold | 0.029 dB | 0.07 deg |
-| fast_cold | -0.143 dB | 1.18 deg |
+| typ | -0.147 dB | -0.35 deg |
+| slow_hot | -0.142 dB | -1.33 deg |
+| slow_cold | 0.014 dB | -0.18 deg |
+| fast_cold | -0.144 dB | 0.36 deg |
 
 Every current source keeps at least 0.1 V over its saturation voltage, a row of the project's own. The `bias` bench prints the margin of each source after power-up. At typ (`make typical`, 2026-12-23) they are:
 
 | Device | Role | Margin |
 |---|---|---|
 | M1 | LNA input | 0.28 V |
-| M2 | LNA cascode | 0.41 V |
+| M2 | LNA cascode | 0.44 V |
 | MB1 | balun, common source | 0.99 V |
 | MB2 | balun, common gate | 0.99 V |
 | MN1 | bias, NMOS mirror | 0.44 V |
 | MP1 | bias, source into `vbal` | 0.49 V |
 | MP2 | bias, source into `vb` | 0.33 V |
 
-The least margin over the corners is 0.148 V, on M1 at slow_cold.
+The least margin over the corners is 0.149 V, on M1 at slow_cold.
 
-The fitted IIP3 of the transistors (harmonic bench, complex cubic term) lies between -4.3 dBm (fast_cold) and 3.4 dBm (slow_hot). It is a stretch row of the project, because the specification judges IIP3 on the model. The spread of that fit over any three of the five levels is 1.02 dB at slow_hot, just over the 1.0 dB that the stretch row allows.
+The fitted IIP3 of the transistors (harmonic bench, complex cubic term) lies between -4.4 dBm (fast_cold) and -0.7 dBm (slow_hot). It is a stretch row of the project, because the specification judges IIP3 on the model. At slow_hot the cubic term lies at 66 degrees, so its real part alone, which is all that compression shows, would read IIP3 3.9 dB high. The spread of the fit over any three of the five levels is at most 0.61 dB.
+
+The curves below come from the typical runs of `make typical`, drawn by `make plots` (`scripts/plot_typical.py`).
+
+![Sds21, Scs21, S11, noise figure, balance and mu at typ](doc/typical.png)
 
 ## Ports
 
@@ -94,6 +98,7 @@ You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the 
 | Command | What it does |
 |---|---|
 | `make typical` | runs every bench at the typical corner on the schematic and prints the table of results |
+| `make plots` | draws `doc/typical.png` from the runs of `make typical` |
 | `make test` | installs the Python packages, runs the measurement tests, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
 CI runs `.ci/run`, which calls `make test`. Run times are recorded in `doc/runtime.rst`, the design review in `doc/design_review.rst`, and each design failure met so far in `doc/notes/`.
