@@ -41,7 +41,7 @@ Whole runs
      - 3 min 50 s
      - 17 min 14 s
    * - ``.ci/run`` on a fresh clone
-     - CI_WALL
+     - 4 min 8 s
      -
 
-The extracted netlists, the model bench and its planted fault are not built yet, so their times are not known. The plan allows 30 minutes for CI, and the schematic run uses about a ninth of it.
+The extracted netlists, the model bench and its planted fault are not built yet, so their times are not known. The plan allows 30 minutes for CI, and the schematic run uses about a seventh of it.

@@ -2,7 +2,7 @@
 
 Geobal is a 5.2 GHz low-noise amplifier with an integrated active balun, for the Wi-Fi receiver of a wireless microcontroller. It is built in IHP SG13G2 with sg13_lv MOS devices on a 1.2 V supply. A single-ended 50 ohm antenna signal enters at `rfin`, and a balanced pair leaves at `outp` and `outm` to drive a differential mixer.
 
-A cascode common-source LNA with inductive source degeneration is matched to 50 ohm at its input. Its output drives a common-source/common-gate active balun: the common-gate device MB2 takes the signal on its source, and the common-source device MB1 takes it on its gate, so the two drain currents are in antiphase. Their balance rests on equal branch transconductances, a solid AC ground on the gate of MB2, and one bias line for both gates. Each drain has an L-section into its 50 ohm load. A current-mirror bias network is fed by a 50 uA reference from the bench.
+A cascode common-source LNA with inductive source degeneration is matched to 50 ohm at its input. Its output drives a common-source/common-gate active balun. The common-gate device MB2 takes the signal on its source, and the common-source device MB1 takes it on its gate, so the two drain currents are in antiphase. Their balance rests on equal branch transconductances, a solid AC ground on the gate of MB2, and one bias line for both gates. Each drain has an L-section into its 50 ohm load. A current-mirror bias network is fed by a 50 uA reference from the bench.
 
 ```
                  Lg                                         Lbp, Cbop
@@ -34,7 +34,7 @@ Every figure below comes from the schematic (transistors with the kit's models, 
 | IIP3 | at least -15 dBm, model | not measured | | model not built |
 | Model against transistors | at most 0.5 dB | not measured | | model not built |
 
-The bias network is fed from `iref` and holds no self-biased loop, so it needs no start-up circuit. The `supply` and `bias` benches start from power-up with the supply and the reference ramping together. The transient gain at typ is within 0.01 dB of Sds21, as it must be, since both are referred to the available power of the source. Mu is least at 0.1 GHz, where it tends to 1/abs(S22) of the nearly lossless output L-sections; it is printed with six significant digits for that reason.
+The bias network is fed from `iref` and holds no self-biased loop, so it needs no start-up circuit. The `supply` and `bias` benches start from power-up with the supply and the reference ramping together. The transient gain at typ is within 0.01 dB of Sds21, as it must be, since both are referred to the available power of the source. Mu is least at 0.1 GHz, where it tends to 1/abs(S22) of the nearly lossless output L-sections, so it is printed with six significant digits.
 
 ### Balance and bias with no mismatch
 
@@ -114,4 +114,4 @@ CI runs `.ci/run`, which calls `make test`. Run times are recorded in `doc/runti
 | `supply` | transient from power-up, `iref` drawn from the supply | `idd_ma` |
 | `bias` | transient from power-up | margin of each current source, `margin_v` |
 
-The benches write raw data into their run folder, and the scripts in `measure/` turn it into figures. Every gain is referred to the EMF of the 50 ohm source. The mixed-mode figures reorder the ports to `outp`, `outm`, `rfin` before the conversion, because scikit-rf pairs the first two ports. The phase error is the angle of -S21/S31, wrapped into (-180, 180]. The cubic term is fitted to the complex gain against the square of the source amplitude, so its quadrature part counts in IIP3 as well as the part that compression shows.
+The rppd bias resistors do contribute noise in `.noise`, as a run at typ that printed the contribution of each device showed. The benches write raw data into their run folder, and the scripts in `measure/` turn it into figures. Every gain is referred to the EMF of the 50 ohm source. The mixed-mode figures reorder the ports to `outp`, `outm`, `rfin` before the conversion, because scikit-rf pairs the first two ports. The phase error is the angle of -S21/S31, wrapped into (-180, 180]. The cubic term is fitted to the complex gain against the square of the source amplitude, so its quadrature part counts in IIP3 as well as the part that compression shows.
