@@ -31,12 +31,12 @@ The plan was reviewed before any circuit was drawn, by hand calculation against 
      - The rule gm1 = gm2 + gmb2 left out the gate dividers, the output resistances and the feedforward through Cgd of MB1, about 0.6 dB and -2 to -3.5 degrees of systematic error.
      - serious
      - Cg of 10 pF and Cci of 3 pF or more, and the two L-sections tuned apart to absorb the phase.
-     - ``sparam`` at every corner with no mismatch (0.014 dB and -0.18 degrees at slow_cold, the table in the README), and the mean of the 40-sample run.
+     - ``sparam`` at every corner with no mismatch (0.014 dB and -0.18 degrees at slow_cold on the schematic in the sign-off run of 2026-12-23, tabled in the README), and the mean of the 40-sample run.
    * - DR5
      - With ``vbin`` held up by a current sink, the common-gate gate needed about 1.05 V at the slow corners, which a PMOS leg on 1.08 V could not keep in saturation.
      - serious
      - The tail inductor ``Lt`` returns ``vbin`` to ground, so MB2 sits at the same gate-source voltage as MB1.
-     - The ``bias`` bench at every corner, held by the row ``bias_margin`` (0.1 V). The least margin is 0.149 V, on M1 at slow_cold. The crossings run is pending.
+     - The ``bias`` bench at every corner, held by the row ``bias_margin`` (0.1 V). The least margin is 0.149 V, on M1 at slow_cold (schematic, sign-off run of 2026-12-23). The crossings run is pending.
    * - DR6
      - A phase error taken as a phase difference less 180 degrees reads -359 degrees for a sample at 181 degrees, so about half of a balanced sample set would fail.
      - serious
@@ -75,10 +75,10 @@ The plan was reviewed before any circuit was drawn, by hand calculation against 
    * - DR13
      - At 0.1 GHz the circuit is nearly lossless and mu tends to 1/abs(S22), about 1.0005, so rounding decides the row.
      - moderate
-     - Mu is printed with six significant digits. The low-frequency loss comes from the output L-sections, not from the bias resistors as planned, and mu is 1.00005 at fast_cold (see the note on low-frequency mu).
+     - Mu is printed with six significant digits. The low-frequency loss comes from the output L-sections, not from the bias resistors as planned, and mu is 1.00005 at fast_cold on the schematic in the sign-off run of 2026-12-23 (see the note on low-frequency mu).
      - ``sparam`` at every corner in ``signoff run``, and mu against frequency at typ in ``doc/typical.png``. The datasheet plot at fast_cold is pending.
    * - SR1
      - Compression shows only the real part of the cubic term. Near the third-order null of M1 the real parts can cancel, so a term at 120 degrees reads IIP3 about 3 dB high (-14 dBm against a true -17 dBm).
      - serious
      - The harmonic bench keeps the phase of the fundamental at each level, and the fit takes the complex gain against A2, so IIP3 comes from abs(c).
-     - ``tests/test_harmonic.py`` with a known quadrature term. The case holds on the transistors: at slow_hot the fitted term lies at 66 degrees, and its real part alone reads IIP3 3.9 dB high. The model's cubic term is pending with the model.
+     - ``tests/test_harmonic.py`` with a known quadrature term. The case holds on the transistors (schematic, sign-off run of 2026-12-23). At slow_hot the fitted term lies at 66 degrees, and its real part alone reads IIP3 3.9 dB high. The model's cubic term is pending with the model.
