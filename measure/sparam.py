@@ -39,6 +39,11 @@ def mixed_mode(frequency, s):
     return network.s
 
 
+def input_to_differential(mixed):
+    """The (n, 2, 2) two-port of rfin and the differential output, the common mode terminated."""
+    return mixed[:, [2, 0]][:, :, [2, 0]]
+
+
 def mu(two_port):
     """Edwards-Sinsky mu of an (n, 2, 2) array, infinite where the denominator vanishes."""
     s11 = two_port[:, 0, 0]
@@ -83,7 +88,7 @@ def figures(frequency, s, path):
     mixed = mixed_mode(frequency, s)
     sds21 = mixed[:, 0, 2]
     scs21 = mixed[:, 1, 2]
-    two_port = mixed[:, [2, 0]][:, :, [2, 0]]
+    two_port = input_to_differential(mixed)
 
     # Take the figures
     imbalance, phase_error = balance(s[centre, 1, 0], s[centre, 2, 0], path)

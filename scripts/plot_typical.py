@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import MeasureError, decibels  # noqa: E402
 from measure.ngdata import read  # noqa: E402
 from measure.noise import VECTORS as NOISE_VECTORS, noise_figure  # noqa: E402
-from measure.sparam import load, mixed_mode, mu  # noqa: E402
+from measure.sparam import input_to_differential, load, mixed_mode, mu  # noqa: E402
 
 SPARAM = Path("build/signoff/geobal.sim.sparam/spec/sparam/typ/sparam.dat")
 NOISE = Path("build/signoff/geobal.sim.noise/spec/noise/typ/noise.dat")
@@ -29,7 +29,7 @@ def main(output):
 
     # derive the mixed-mode curves
     mixed = mixed_mode(frequency, s)
-    two_port = mixed[:, [2, 0]][:, :, [2, 0]]
+    two_port = input_to_differential(mixed)
     ghz = frequency / 1e9
     ratio = s[:, 1, 0] / s[:, 2, 0]
 
