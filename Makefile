@@ -3,8 +3,9 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise tran harmonic supply bias
+DRAWN := lna balun bias
 
-.PHONY: all typical plots test deps pytest signoff pending clean
+.PHONY: all typical plots test deps pytest layout signoff pending clean
 
 all: typical
 
@@ -25,6 +26,14 @@ typical:
 plots:
 	$(PYTHON) scripts/plot_typical.py doc/typical.png
 
+# drawn cores, one script a block
+layout:
+	@mkdir -p build/gds
+	@for cell in $(DRAWN); do \
+	  echo "== layout $$cell"; \
+	  $(PYTHON) layout/$$cell.py build/gds/$$cell.gds || exit 1; \
+	done
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
@@ -39,7 +48,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: deps pytest signoff pending
+test: deps pytest layout signoff pending
 
 clean:
 	rm -rf build

@@ -7,7 +7,8 @@ xcc in vbin cap_cmim w=11.05u l=11.05u ; 0.18 pF, with Ld and Lt it steps the LN
 
 * gate coupling and AC ground
 xcci vbin g1 cap_cmim w=44.8u l=44.8u ; 3 pF, 0.5 dB divider loss against the gate of MB1
-xcg g2 vss cap_cmim w=81.7u l=81.7u ; 10 pF, leaves 1 % of vbin on the gate of MB2
+xcg_1 g2 vss cap_cmim w=57.75u l=57.75u ; two 5 pF plates, since one MIM may cover at most 5625 um2
+xcg_2 g2 vss cap_cmim w=57.75u l=57.75u ; together 10 pF, leaving 1 % of vbin on the gate of MB2
 
 * gate bias from one line
 xrb1 vbal g1 vss rppd w=0.5u l=19.5u ; 10 kohm
