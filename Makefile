@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise tran harmonic supply bias
 DRAWN := lna balun bias
 
-.PHONY: all typical plots test deps pytest layout signoff pending clean
+.PHONY: all typical plots test deps pytest layout signoff pending crossings mismatch300 clean
 
 all: typical
 
@@ -43,6 +43,14 @@ signoff:
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# the crossings of the supply, temperature and process ranges, outside CI
+crossings: layout
+	signoff run crossings/geobal.toml
+
+# 300 mismatch samples of the balance at slow_cold, outside CI
+mismatch300: layout
+	signoff sim signoff/geobal.toml sparam --corner slow_cold --samples 300 | tee build/mismatch300.log
 
 pending:
 	@echo "== signoff/pending"

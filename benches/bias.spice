@@ -1,8 +1,8 @@
-Geobal current-source margins over saturation, from power-up
+Geobal bias lines and branch currents under a 0.1 V supply step
 .include ../cells/geobal.spice
 
-* supply and reference ramp up together in 200 ns
-vdd vdd 0 pwl(0 0 200n {vdd})
+* power up in 200 ns, settle, then step the supply down by 0.1 V
+vdd vdd 0 pwl(0 0 200n {vdd} 3u {vdd} 3.1u {vdd-0.1})
 iref vdd iref pwl(0 0 200n 50u)
 
 vin emf 0 dc 0
@@ -13,46 +13,42 @@ rloadm outm 0 50
 xdut rfin outp outm iref vdd 0 geobal
 
 .control
-save @n.xdut.xlna.xm1_1.nsg13_lv_nmos[vds] @n.xdut.xlna.xm1_1.nsg13_lv_nmos[vdss]
-save @n.xdut.xlna.xm2_1.nsg13_lv_nmos[vds] @n.xdut.xlna.xm2_1.nsg13_lv_nmos[vdss]
-save @n.xdut.xbalun.xmb1_1.nsg13_lv_nmos[vds] @n.xdut.xbalun.xmb1_1.nsg13_lv_nmos[vdss]
-save @n.xdut.xbalun.xmb2_1.nsg13_lv_nmos[vds] @n.xdut.xbalun.xmb2_1.nsg13_lv_nmos[vdss]
-save @n.xdut.xbias.xmn1.nsg13_lv_nmos[vds] @n.xdut.xbias.xmn1.nsg13_lv_nmos[vdss]
-save @n.xdut.xbias.xmp1.nsg13_lv_pmos[vds] @n.xdut.xbias.xmp1.nsg13_lv_pmos[vdss]
-save @n.xdut.xbias.xmp2.nsg13_lv_pmos[vds] @n.xdut.xbias.xmp2.nsg13_lv_pmos[vdss]
-tran 1n 3u uic
+* Read the branch currents in the loss resistors of the inductors, which stay schematic,
+* because the extraction renames every device inside the drawn cores.
+save xdut.vb xdut.vbal xdut.dp xdut.dm xdut.vbin
+save @r.xdut.xload.xld.r1[i] @r.xdut.xbalunload.xmatchp.xlsh.r1[i] @r.xdut.xbalunload.xmatchm.xlsh.r1[i]
+tran 2n 6u uic
 
-* margin of each source at the end of the run
-let last = length(time) - 1
-let m_m1 = @n.xdut.xlna.xm1_1.nsg13_lv_nmos[vds][last] - @n.xdut.xlna.xm1_1.nsg13_lv_nmos[vdss][last]
-let m_m2 = @n.xdut.xlna.xm2_1.nsg13_lv_nmos[vds][last] - @n.xdut.xlna.xm2_1.nsg13_lv_nmos[vdss][last]
-let m_mb1 = @n.xdut.xbalun.xmb1_1.nsg13_lv_nmos[vds][last] - @n.xdut.xbalun.xmb1_1.nsg13_lv_nmos[vdss][last]
-let m_mb2 = @n.xdut.xbalun.xmb2_1.nsg13_lv_nmos[vds][last] - @n.xdut.xbalun.xmb2_1.nsg13_lv_nmos[vdss][last]
-let m_mn1 = @n.xdut.xbias.xmn1.nsg13_lv_nmos[vds][last] - @n.xdut.xbias.xmn1.nsg13_lv_nmos[vdss][last]
-let m_mp1 = abs(@n.xdut.xbias.xmp1.nsg13_lv_pmos[vds][last]) - abs(@n.xdut.xbias.xmp1.nsg13_lv_pmos[vdss][last])
-let m_mp2 = abs(@n.xdut.xbias.xmp2.nsg13_lv_pmos[vds][last]) - abs(@n.xdut.xbias.xmp2.nsg13_lv_pmos[vdss][last])
-print m_m1 m_m2 m_mb1 m_mb2 m_mn1 m_mp1 m_mp2
+* levels before and after the step
+meas tran vb_hi avg xdut.vb from=2.8u to=3u
+meas tran vb_lo avg xdut.vb from=5.8u to=6u
+meas tran vbal_hi avg xdut.vbal from=2.8u to=3u
+meas tran vbal_lo avg xdut.vbal from=5.8u to=6u
+meas tran ilna_hi avg @r.xdut.xload.xld.r1[i] from=2.8u to=3u
+meas tran ilna_lo avg @r.xdut.xload.xld.r1[i] from=5.8u to=6u
+meas tran imb1_hi avg @r.xdut.xbalunload.xmatchp.xlsh.r1[i] from=2.8u to=3u
+meas tran imb1_lo avg @r.xdut.xbalunload.xmatchp.xlsh.r1[i] from=5.8u to=6u
+meas tran imb2_hi avg @r.xdut.xbalunload.xmatchm.xlsh.r1[i] from=2.8u to=3u
+meas tran imb2_lo avg @r.xdut.xbalunload.xmatchm.xlsh.r1[i] from=5.8u to=6u
+meas tran vds_mb1_lo avg xdut.dp from=5.8u to=6u
+meas tran vdm_lo avg xdut.dm from=5.8u to=6u
+meas tran vbin_lo avg xdut.vbin from=5.8u to=6u
 
-* least of them
-let margin_v = m_m1
-if m_m2 < margin_v
-  let margin_v = m_m2
+* moves of the lines and of the branch currents
+let dvb_mv = 1000*(vb_hi - vb_lo)
+let dvbal_mv = 1000*(vbal_hi - vbal_lo)
+let dlna_pct = 100*(ilna_hi - ilna_lo)/ilna_hi
+let dmb1_pct = 100*(imb1_hi - imb1_lo)/imb1_hi
+let dmb2_pct = 100*(imb2_hi - imb2_lo)/imb2_hi
+let ilna_ma = 1000*abs(ilna_hi)
+let imb1_ma = 1000*abs(imb1_hi)
+let imb2_ma = 1000*abs(imb2_hi)
+
+* least drain-source voltage of the balun devices after the step
+let vds_balun_v = vds_mb1_lo
+if vdm_lo - vbin_lo < vds_balun_v
+  let vds_balun_v = vdm_lo - vbin_lo
 end
-if m_mb1 < margin_v
-  let margin_v = m_mb1
-end
-if m_mb2 < margin_v
-  let margin_v = m_mb2
-end
-if m_mn1 < margin_v
-  let margin_v = m_mn1
-end
-if m_mp1 < margin_v
-  let margin_v = m_mp1
-end
-if m_mp2 < margin_v
-  let margin_v = m_mp2
-end
-print margin_v
+print vb_hi vbal_hi ilna_ma imb1_ma imb2_ma dvb_mv dvbal_mv dlna_pct dmb1_pct dmb2_pct vds_balun_v
 .endc
 .end

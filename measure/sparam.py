@@ -12,6 +12,7 @@ VECTORS = ["s_1_1", "s_1_2", "s_1_3", "s_2_1", "s_2_2", "s_2_3", "s_3_1", "s_3_2
 CENTRE = 5.2e9
 BAND = (5.15e9, 5.35e9)
 SWEEP = (0.1e9, 20e9)
+MATCH = (4e9, 7e9)
 MIXED_Z0 = (100.0, 25.0, 50.0)
 
 
@@ -74,6 +75,18 @@ def balance(s21, s31, path):
     return imbalance, error
 
 
+def minimum_frequency(frequency, values):
+    """Frequency of the least value, refined by a parabola through its neighbours inside the span."""
+    index = int(np.argmin(values))
+    if index == 0 or index == values.size - 1:
+        return frequency[index]
+    left, middle, right = values[index - 1:index + 2]
+    curvature = left - 2.0 * middle + right
+    offset = 0.5 * (left - right) / curvature if curvature > 0 else 0.0
+    step = frequency[index + 1] - frequency[index]
+    return frequency[index] + offset * step
+
+
 def figures(frequency, s, path):
     # Check the sweep
     centre = point(frequency, CENTRE, path, "5.2 GHz")
@@ -83,6 +96,7 @@ def figures(frequency, s, path):
     point(frequency, SWEEP[0], path, "0.1 GHz")
     point(frequency, SWEEP[1], path, "20 GHz")
     sweep = span(frequency, *SWEEP)
+    match = span(frequency, *MATCH)
 
     # Convert to mixed mode
     mixed = mixed_mode(frequency, s)
@@ -101,6 +115,9 @@ def figures(frequency, s, path):
         ("imbalance_db", imbalance, "%.4f"),
         ("phase_error_deg", phase_error, "%.4f"),
         ("mu_min", float(np.min(stability)), "%.6g"),
+        ("mu_low", float(stability[0]), "%.6g"),
+        ("s11_min_ghz", float(minimum_frequency(frequency[match],
+                                                 decibels(s[match, 0, 0]))) / 1e9, "%.4f"),
         ("scs21_max_db", float(np.max(decibels(scs21[sweep]))), "%.4f"),
     ]
 

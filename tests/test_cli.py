@@ -16,7 +16,8 @@ CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 FILES = {sparam: ["sparam.dat"], noise: ["noise.dat"], tone: ["tran.dat"],
          harmonic: ["harmonic_%d.dat" % level for level in range(1, 6)]}
 FIGURES = {
-    sparam: {"sds21_db", "s11_max_db", "imbalance_db", "phase_error_deg", "mu_min", "scs21_max_db"},
+    sparam: {"sds21_db", "s11_max_db", "imbalance_db", "phase_error_deg", "mu_min", "scs21_max_db",
+             "mu_low", "s11_min_ghz"},
     noise: {"nf_db"},
     tone: {"gain_db", "vd_peak_v", "emf_peak_v"},
     harmonic: {"gain0_db", "cubic_mag_per_v2", "cubic_angle_deg", "iip3_dbm", "iip3_compression_dbm",

@@ -204,3 +204,43 @@ def test_incomplete_sweep_fails(run, tmp_path, keep, missing):
     status, figures, errors = run(sparam, tmp_path)
     assert status != 0 and figures == {}
     assert missing in error_line(errors)
+
+
+# Frequency of the S11 minimum and mu at 0.1 GHz
+def dip(centre_hz, depth_db=-20.0, curvature=40.0):
+    """S11 whose magnitude in dB is a parabola with its vertex at centre_hz."""
+    db = np.minimum(depth_db + curvature * ((FREQUENCY - centre_hz) / 1e9) ** 2, 0.0)
+    return 10.0 ** (db / 20.0)
+
+
+def matched(s11):
+    return from_mixed(s11=s11, sds21=2.0, ssd12=0.1, sdd22=0.5)
+
+
+@pytest.mark.parametrize("centre", [5.32e9, 4.61e9, 6.2e9])
+def test_s11_minimum_between_points(run, tmp_path, centre):
+    figures = measure(run, tmp_path, matched(dip(centre)))
+    assert figures["s11_min_ghz"] == pytest.approx(centre / 1e9, abs=1e-4)
+
+
+def test_s11_minimum_deeper_dip_both_orders(run, tmp_path):
+    for deep, shallow in ((4.6e9, 6.4e9), (6.4e9, 4.6e9)):
+        s11 = np.minimum(dip(deep, -30.0), dip(shallow, -25.0))
+        figures = measure(run, tmp_path, matched(s11))
+        assert figures["s11_min_ghz"] == pytest.approx(deep / 1e9, abs=2e-3)
+
+
+def test_s11_minimum_outside_span_reads_its_edge(run, tmp_path):
+    figures = measure(run, tmp_path, matched(dip(8.0e9, curvature=2.0)))
+    assert figures["s11_min_ghz"] == pytest.approx(7.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("index, low", [(0, True), (150, False)])
+def test_mu_low_is_the_first_point(run, tmp_path, index, low):
+    s12 = peaked(0.1, 0.3, index)
+    s = from_mixed(s11=0.5, sds21=2.0, ssd12=s12, sdd22=0.5)
+    worst = 0.75 / (abs(0.5 - 0.5 * (0.25 - 0.6)) + 0.6)
+    base = 0.75 / (abs(0.5 - 0.5 * (0.25 - 0.2)) + 0.2)
+    figures = measure(run, tmp_path, s)
+    assert figures["mu_low"] == pytest.approx(worst if low else base, rel=1e-5)
+    assert figures["mu_min"] == pytest.approx(worst, rel=1e-5)
