@@ -16,7 +16,7 @@ fast_cold  -18.81 dB  -12.58 dB  18.87 dB     19.56 dB     5.24 GHz    5.48 GHz
 
 S11 is the worst value from 5.15 to 5.35 GHz. Two effects cause the change. They were separated by rerunning the typ deck of ``signoff run signoff/lna.toml`` with its extracted netlist edited.
 
-The extracted fingers carry ``pre_layout=0``. In the kit's model this drops the overlap and fringe capacitance that ``pre_layout=1`` estimates for a schematic device, and the capacitance-only extraction gives back only part of it (13.9 fF from ``gate`` to ``src`` and 4.4 fF from ``gate`` to ``mid``). With ``pre_layout=1`` and no wiring capacitance, the minimum is at 5.26 GHz as on the schematic. With ``pre_layout=0`` and no wiring capacitance, it is at 5.94 GHz. Note that the architecture expects the extracted fingers to see more gate capacitance than the schematic, whereas here they see less.
+The extracted fingers carry ``pre_layout=0``. In the kit's model this drops the overlap and fringe capacitance that ``pre_layout=1`` estimates for a schematic device, and the capacitance-only extraction gives back only part of it (13.9 fF from ``gate`` to ``src`` and 4.4 fF from ``gate`` to ``mid``). With ``pre_layout=1`` and no wiring capacitance, the minimum is at 5.26 GHz as on the schematic. With ``pre_layout=0`` and no wiring capacitance, it is at 5.94 GHz. Note that the architecture (section Layout) expects the extracted fingers to see more gate capacitance than the schematic, whereas here they see less.
 
 The bottom plate of Cin is on ``gate``, and its Metal5 gives most of the 31.8 fF from ``gate`` to ``vss``. That shunt lowers the real part of the input impedance. Without it the minimum is -18.9 dB at 5.66 GHz. Moving the capacitance to ``in``, as turning Cin over would, changed S11 by only 0.2 dB, so Cin keeps the orientation of the schematic.
 
