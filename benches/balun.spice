@@ -1,0 +1,34 @@
+Geobal balun alone, phase error and imbalance at 5.2 GHz
+.include ../cells/geobal.spice
+* ind_q10 for Ld, Lt and the l-sections, since no listed cell brings it in
+.include ../cells/inductor.spice
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref vdd iref dc 50u
+xbias iref vb vbal vdd 0 bias
+
+* lna output as a Norton source
+* Taken once at typ from an ac run of lna_input and lna, driven from 50 ohm with the drain on an
+* ideal supply. The current is the short-circuit drain current per volt of source EMF, and R and C
+* are 1/Re(Y) and Im(Y)/w of the drain admittance with the source off. R and C return to vdd, so
+* they draw no DC current through Ld.
+inorton vdd drain dc 0 ac 30.9m 70.1
+rnorton drain vdd 1.79k
+cnorton drain vdd 118f
+xload drain vdd 0 lna_load
+
+* balun, tail and output l-sections
+xdut drain vbin dp dm vbal 0 balun
+xbalunload vbin dp dm outp outm vdd 0 balun_load
+rloadp outp 0 50
+rloadm outm 0 50
+
+.control
+ac lin 1 5.2G 5.2G
+let split = v(outp)/v(outm)
+let phase_error_deg = 180/pi*ph(-split)
+let imbalance_db = 20*log10(abs(split))
+print phase_error_deg imbalance_db
+.endc
+.end
