@@ -7,8 +7,8 @@
 
 * lna input network
 .subckt lna_input rfin gate src vss
-xlg rfin gate ind_q10 l=3.00n ; with Ls and Cin, centres the match at 5.25 GHz
-xls src vss ind_q10 l=0.355n ; real part of 50 ohm, less the loss of Lg
+xlg rfin gate ind_q10 l=3.20n ; with Ls and Cin, centres the match at 5.25 GHz on the extracted lna
+xls src vss ind_q10 l=0.42n ; real part of 50 ohm, less the loss of Lg and the Cin plate to ground
 xwrfin rfin vss cparasitic c=20f
 xwgate gate vss cparasitic c=20f
 xwsrc src vss cparasitic c=20f
@@ -16,15 +16,15 @@ xwsrc src vss cparasitic c=20f
 
 * lna drain load
 .subckt lna_load drain vdd vss
-xld vdd drain ind_q10 l=3.03n ; with Cc and Lt, puts the gain peak at 5.35 GHz ahead of extraction
+xld vdd drain ind_q10 l=3.42n ; with Cc and Lt, puts the gain peak at 5.25 GHz on the extraction
 xwdrain drain vss cparasitic c=20f
 .ends lna_load
 
 * balun tail and output l-sections
 .subckt balun_load vbin dp dm outp outm vdd vss
-xlt vbin vss ind_q10 l=5.59n ; DC return of MB2, tunes out the capacitance on vbin
-xmatchp dp outp vdd vss outmatch lsh=2.77n cw=16.7u cl=16.7u ; less L than outm, for the two extra fingers on dp
-xmatchm dm outm vdd vss outmatch lsh=3.16n cw=15.7u cl=15.7u ; tuned apart from outp for zero imbalance at slow_cold
+xlt vbin vss ind_q10 l=5.95n ; DC return of MB2, tunes out the capacitance on vbin
+xmatchp dp outp vdd vss outmatch lsh=2.65n cw=17.5u cl=17.5u ; less L than outm, for the two extra fingers on dp
+xmatchm dm outm vdd vss outmatch lsh=3.16n cw=15.7u cl=15.7u ; tuned apart from outp for balance at slow_cold
 xwvbin vbin vss cparasitic c=20f
 xwdp dp vss cparasitic c=20f
 xwdm dm vss cparasitic c=20f
