@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise tran harmonic supply bias
 DRAWN := lna balun bias
 
-.PHONY: all typical plots test deps pytest layout signoff pending crossings mismatch300 clean
+.PHONY: all typical plots test deps pytest layout signoff pending crossings mismatch300 compare layout-png clean
 
 all: typical
 
@@ -46,11 +46,25 @@ signoff:
 
 # the crossings of the supply, temperature and process ranges, outside CI
 crossings: layout
-	signoff run crossings/geobal.toml
+	signoff run crossings/crossings.toml
 
 # 300 mismatch samples of the balance at slow_cold, outside CI
 mismatch300: layout
 	signoff sim signoff/geobal.toml sparam --corner slow_cold --samples 300 | tee build/mismatch300.log
+
+# schematic against extracted at every corner, outside CI
+compare: layout
+	@mkdir -p build/compare
+	@for bench in sparam noise; do \
+	  echo "== $$bench, schematic and extracted"; \
+	  signoff sim signoff/geobal.toml $$bench --schematic > build/compare/schematic.$$bench.log 2>&1 || exit 1; \
+	  signoff sim signoff/geobal.toml $$bench > build/compare/extracted.$$bench.log 2>&1 || exit 1; \
+	done
+	$(PYTHON) scripts/extraction_table.py build/compare doc/extraction_table.rst
+
+# pictures of the drawn cores
+layout-png: layout
+	$(PYTHON) scripts/layout_png.py $(foreach cell,$(DRAWN),build/gds/$(cell).gds doc/layout_$(cell).png)
 
 pending:
 	@echo "== signoff/pending"

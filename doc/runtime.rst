@@ -1,7 +1,7 @@
 Run time
 ========
 
-The times below set the plan for corners, mismatch and extraction. They were taken on the 8-core development machine on 2026-12-23, on the schematic, with one ngspice thread for each run.
+The times below set the plan for corners, mismatch and extraction. They were taken on the 8-core development machine on 2026-12-23, with one ngspice thread for each run. The benches at typ were timed on the schematic, before the cores were drawn.
 
 Each bench at typ
 -----------------
@@ -28,6 +28,11 @@ Timed with ``signoff sim signoff/geobal.toml BENCH --corner typ``, one bench at 
 
 The ``harmonic`` bench runs five transients of 4.5 ns with a 1 ps step through about 130 non-quasi-static RF fingers, so it is the longest run, and it sets the length of a whole sign-off run.
 
+Extracted cores
+---------------
+
+One ``tran`` at slow_cold with the three cores extracted took 43.8 s (``signoff sim signoff/geobal.toml tran --corner slow_cold``), against 28.7 s for the schematic at typ. With only ``lna`` and ``bias`` drawn it took 38.5 s. The same run of ``harmonic`` took 229 s. Capacitance-only extraction adds wiring capacitors between existing nets and no new RF devices, so an extracted run costs about 1.5 times the schematic one. The harmonic deck remains the longest run, so the plan keeps it to one run a corner.
+
 Whole runs
 ----------
 
@@ -37,11 +42,29 @@ Whole runs
    * - Run
      - Wall time
      - CPU time
-   * - ``signoff run signoff/geobal.toml``
+   * - ``signoff run signoff/geobal.toml``, three cores extracted
+     - 4 min 13 s
+     - 19 min 14 s
+   * - ``signoff run signoff/lna.toml``
+     - 5.6 s
+     -
+   * - ``signoff run signoff/balun.toml``, with its layout fault
+     - 9.1 s
+     -
+   * - ``signoff run signoff/bias.toml``
+     - 5.5 s
+     -
+   * - ``make crossings`` (``signoff run crossings/crossings.toml``, six corners)
+     - 34 s
+     - 2 min 43 s
+   * - ``make compare`` (``sparam`` and ``noise``, schematic and extracted, every corner)
+     - 50 s
+     - 4 min 36 s
+   * - ``signoff run signoff/geobal.toml`` on the schematic, before the layouts
      - 3 min 50 s
      - 17 min 14 s
-   * - ``.ci/run`` on a fresh clone
+   * - ``.ci/run`` on a fresh clone, before the layouts
      - 4 min 8 s
      -
 
-The extracted netlists, the model bench and its planted fault are not built yet, so their times are not known. The plan allows 30 minutes for CI, and the schematic run uses about a seventh of it.
+DRC of each drawn core runs on one thread in about 5 s, and LVS and extraction take about a second each. The model bench and its planted fault are not built yet, so their times are not known. The plan allows 30 minutes for CI.
