@@ -55,16 +55,53 @@ CUT = 0.19
 order = ["dummy"] + ["mb1" if i % 4 < 2 else "mb2" for i in range(30)] + ["dummy"]
 top_y = PITCH * (len(order) - 1) + HEIGHT
 
-# set the buses over the strips
-# Vss buses lie between vbin, dp and dm. Coupling from vbin to a drain turns straight into phase
+# set the trunks over the strips
+# Each bus is a trunk on metal4 and metal5, and metal3 only drops a strip onto its own trunk.
+# Vss trunks lie between vbin, dp and dm. Coupling from vbin to a drain turns straight into phase
 # error, and coupling between the antiphase drains loads each of them twice.
-VBIN, VSS_LEFT, DP, VSS_MID, DM, VSS_RIGHT = 1.34, 1.86, 2.38, 2.90, 3.42, 3.94
-VSS = (VSS_LEFT, VSS_MID, VSS_RIGHT)
-VBIN_TOP = 1.12
-BUS = 0.30
+# Dp and dm are 0.8 um wide on both metals, which keeps the 1.23 mA of MB1 at fast_cold under
+# 1 mA per um. The trunks keep 0.5 um apart, because at 0.26 um each drain had about 105 fF.
+TRUNK = {
+    "vbin": (0.27, 1.35),
+    "vss_left": (1.59, 1.89),
+    "dp": (2.39, 3.19),
+    "vss_mid": (3.69, 3.99),
+    "dm": (4.49, 5.29),
+    "vss_right": (5.79, 6.09),
+}
+VSS = ("vss_left", "vss_mid", "vss_right")
+VBIN_TOP = 0.60
+VBIN_STRAP = (-0.41, 1.23)
+VBIN_LAND = 1.40
+DRAIN_LAND = 3.89
 G1_LINE = (-1.20, 0.96)
-G2_LINE = (4.32, 6.48)
+G2_LINE = (4.32, 7.48)
 print("balun: placing %d fingers" % len(order))
+
+
+def middle(name):
+    return sum(TRUNK[name]) / 2
+
+
+def strap(x1, x2, y, lands, taps):
+    box(METAL3, x1, y - 0.15, x2, y + 0.15)
+    for x in lands:
+        square(VIA2, x, y, CUT)
+    for x in taps:
+        square(VIA3, x, y, CUT)
+
+
+def vss_strap(y):
+    lands = [middle("vss_left"), middle("vss_mid")]
+    strap(TRUNK["vss_left"][0], TRUNK["vss_right"][1], y, lands, [middle(name) for name in VSS])
+
+
+# Dm lies past the end of the drain strip, so its strap reaches back to a cut on the strip.
+def drain_strap(name, y):
+    x1, x2 = TRUNK[name]
+    land = min(x1 + 0.15, DRAIN_LAND)
+    strap(min(x1, land - 0.15), x2, y, [land], [x1 + 0.15, x2 - 0.15])
+
 
 # place the fingers
 # The gate ring is left out. Beside the drain strip it added about 0.5 fF of gate-drain
@@ -85,49 +122,52 @@ for index, kind in enumerate(order):
     else:
         box(METAL1, 0.30, y + 1.50, 0.75, y + 1.98)
 
-    # cut down to source and drain
-    if kind == "mb1":
-        cuts = [(x, STRIP_LOW) for x in VSS] + [(DP, STRIP_HIGH)]
-    elif kind == "mb2":
-        cuts = [(VBIN, STRIP_LOW), (DM, STRIP_HIGH)]
+    # drop source and drain onto their trunks
+    if kind == "mb2":
+        strap(TRUNK["vbin"][0], VBIN_LAND + 0.15, y + STRIP_LOW, [VBIN_LAND], [0.60, 1.10])
     else:
-        cuts = [(x, STRIP_LOW) for x in VSS] + [(x, STRIP_HIGH) for x in VSS]
-    for x, offset in cuts:
-        square(VIA2, x, y + offset, CUT)
+        vss_strap(y + STRIP_LOW)
+    if kind == "mb1":
+        drain_strap("dp", y + STRIP_HIGH)
+    elif kind == "mb2":
+        drain_strap("dm", y + STRIP_HIGH)
+    else:
+        vss_strap(y + STRIP_HIGH)
 
 # tie each guard-ring bar to vss
+# The right vss trunk lies over the g2 line, so only the other two come down to metal2.
 for index in range(len(order) + 1):
     y = PITCH * index + 0.19
-    for x in VSS:
-        box(METAL2, x - BUS / 2, y - 0.25, x + BUS / 2, y + 0.25)
-        square(VIA1, x, y, CUT)
-        square(VIA2, x, y, CUT)
+    for name in VSS[:2]:
+        box(METAL2, middle(name) - 0.15, y - 0.25, middle(name) + 0.15, y + 0.25)
+        square(VIA1, middle(name), y, CUT)
+    vss_strap(y)
 
 # draw the gate lines
 box(METAL2, G1_LINE[0], -0.50, G1_LINE[1], top_y + 2.10)
 box(METAL2, G2_LINE[0], -0.50, G2_LINE[1], top_y + 2.10)
 
-# draw the buses
-# Dp and dm stay on metal3 alone, which keeps their wiring capacitance near 65 fF instead of 110 fF.
-for x in VSS + (VBIN,):
-    box(METAL3, x - BUS / 2, -0.20, x + BUS / 2, top_y)
-    box(METAL4, x - BUS / 2, -0.20, x + BUS / 2, top_y)
-for x in (DP, DM):
-    box(METAL3, x - BUS / 2, -0.20, x + BUS / 2, top_y + 2.10)
+# draw the trunks up to the drain pads
+for name, (x1, x2) in TRUNK.items():
+    end = top_y if name == "vbin" else top_y + 2.10
+    for layer in (METAL4, METAL5):
+        box(layer, x1, -0.20, x2, end)
+    columns = [x1 + 0.15 + 0.45 * n for n in range(int((x2 - x1 - 0.30) / 0.45 + 1e-6) + 1)]
+    for index in range(len(order)):
+        for offset in (0.19, 1.74):
+            for x in columns:
+                square(VIA4, x, PITCH * index + offset, CUT)
 
-# stack the vss and vbin buses
+# strap vbin on topmetal1
+# The strap lies over the g1 line rather than over the vbin trunk, because near dp its edge gave
+# about 1 fF from dp to vbin.
 for index in range(len(order)):
-    for offset in (0.19, 1.74):
-        for x in VSS + (VBIN,):
-            square(VIA3, x, PITCH * index + offset, CUT)
-            square(VIA4, x, PITCH * index + offset, CUT)
     square(TOPVIA1, VBIN_TOP, PITCH * index + 1.74, 0.42)
-box(METAL5, VBIN_TOP - 0.32, -0.20, VBIN + 0.10, top_y)
-box(TOPMETAL1, VBIN_TOP - 0.82, -0.20, VBIN_TOP + 0.82, top_y)
+box(TOPMETAL1, VBIN_STRAP[0], -0.20, VBIN_STRAP[1], top_y)
 
 # drop g2 through the vss sheet
-G2_DROP = 5.95
-vss_sheet = region(1.65, 0.0, 8.50, top_y)
+G2_DROP = 6.95
+vss_sheet = region(TRUNK["vss_right"][0], 0.0, 8.50, top_y)
 for index in range(len(order) // 2):
     y = PITCH * (2 * index + 1)
     pcell("via_stack", G2_DROP, y, b_layer="Metal2", t_layer="TopMetal1")
@@ -137,11 +177,13 @@ top.shapes(layout.layer(*METAL5)).insert(vss_sheet)
 # place cci at the gate of mb1
 CCI = 44.8
 cci_x, cci_y = -2.60 - CCI, top_y / 2 - CCI / 2
+CCI_TIE = -0.70
 pcell("cmim", cci_x, cci_y, w="44.8u", l="44.8u")
-box(METAL5, -2.00, cci_y + 0.50, 0.05, cci_y + CCI - 0.50)
+# The ties sit deep in the g1 line, so that the wide bottom plate keeps 0.6 um from vbin (M5.f).
+box(METAL5, -2.00, cci_y + 0.50, CCI_TIE + 0.35, cci_y + CCI - 0.50)
 y = cci_y + 1.00
 while y < cci_y + CCI - 1.00:
-    pcell("via_stack", -0.30, y, b_layer="Metal2", t_layer="Metal5")
+    pcell("via_stack", CCI_TIE, y, b_layer="Metal2", t_layer="Metal5")
     y += PITCH
 box(TOPMETAL1, -4.00, top_y / 2 - 5.0, VBIN_TOP, top_y / 2 + 5.0)
 
@@ -161,7 +203,7 @@ box(TOPMETAL1, 8.30, plates[1][1] + 0.525, cg_x + 0.80, top_y)
 CC = 11.05
 cc_x, cc_y = -3.50, -4.00 - CC
 pcell("cmim", cc_x, cc_y, w="11.05u", l="11.05u")
-box(METAL5, VBIN_TOP - 0.32, -3.50, VBIN + 0.10, -0.20)
+box(METAL5, TRUNK["vbin"][0], -3.50, TRUNK["vbin"][1], -0.20)
 
 # place rb1 and rb2 on the gate lines
 RB = 19.5
@@ -170,13 +212,6 @@ for x in (-0.25, 5.15):
     pcell("rppd", x, rb_y, w="0.5u", l="19.5u", b=0)
     square(VIA1, x + 0.25, rb_y - 0.28, CUT)
 box(METAL1, -0.23, rb_y + RB + 0.13, 5.63, rb_y + RB + 0.43)
-
-# bring the drains up to pads
-for x in (DP, DM):
-    box(METAL4, x - 0.40, top_y + 1.00, x + 0.40, top_y + 2.10)
-    box(METAL5, x - 0.40, top_y + 1.00, x + 0.40, top_y + 2.10)
-    square(VIA3, x, top_y + 1.55, CUT)
-    square(VIA4, x, top_y + 1.55, CUT)
 
 # draw the substrate tie ring
 print("balun: drawing the substrate ring")
@@ -203,10 +238,10 @@ while y < plates[1][1] + CG - 1.00:
 # label the ports
 label(LABEL[TOPMETAL1], "in", cc_x + CC / 2, cc_y + CC / 2)
 label(LABEL[TOPMETAL1], "vbin", VBIN_TOP, top_y / 2)
-label(LABEL[METAL5], "dp", DP, top_y + 1.55)
-label(LABEL[METAL5], "dm", DM, top_y + 1.55)
+label(LABEL[METAL5], "dp", middle("dp"), top_y + 1.55)
+label(LABEL[METAL5], "dm", middle("dm"), top_y + 1.55)
 label(LABEL[METAL1], "vbal", 2.70, rb_y + RB + 0.28)
-label(LABEL[METAL5], "vss", 6.80, top_y / 2)
+label(LABEL[METAL5], "vss", 8.05, top_y / 2)
 label(SUBSTRATE_LABEL, "vss", x1 + 0.25, (y1 + y2) / 2)
 
 # write the gds
