@@ -47,6 +47,7 @@ signoff:
 # the crossings of the supply, temperature and process ranges, outside CI
 crossings: layout
 	signoff run crossings/crossings.toml
+	$(PYTHON) scripts/crossings_table.py crossings/crossings.toml build/signoff/crossings/spec/values.csv doc/crossings_table.rst
 
 # 300 mismatch samples of the balance at slow_cold, outside CI
 mismatch300: layout

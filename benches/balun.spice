@@ -6,6 +6,10 @@ Geobal balun alone, phase error and imbalance at 5.2 GHz
 * supply and reference
 vdd vdd 0 {vdd}
 iref vdd iref dc 50u
+
+* start the operating point with the reference diode on
+* From 0 V a few mismatch samples settle with iref near 1e12 V and every bias line off.
+.nodeset v(iref)=0.5
 xbias iref vb vbal vdd 0 bias
 
 * lna output as a Norton source

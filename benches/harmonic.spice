@@ -7,6 +7,10 @@ Geobal single-tone harmonics at five levels, 5.2 GHz
 vdd vdd 0 {vdd}
 iref vdd iref dc 50u
 
+* start the operating point with the reference diode on
+* From 0 V a few mismatch samples settle with iref near 1e12 V and every bias line off.
+.nodeset v(iref)=0.5
+
 vin emf 0 dc 0 sin(0 {amp} 5.2G)
 rsrc emf rfin 50
 rloadp outp 0 50

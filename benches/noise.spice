@@ -5,6 +5,10 @@ Geobal noise figure around 5.2 GHz
 vdd vdd 0 {vdd}
 iref vdd iref dc 50u
 
+* start the operating point with the reference diode on
+* From 0 V a few mismatch samples settle with iref near 1e12 V and every bias line off.
+.nodeset v(iref)=0.5
+
 * noiseless source and loads, source noise added at 290 K afterwards
 vin emf 0 dc 0 ac 1
 rsrc emf rfin 50 noisy=0

@@ -5,6 +5,10 @@ Geobal three-port S-parameters, 0.1 to 20 GHz
 vdd vdd 0 {vdd}
 iref vdd iref dc 50u
 
+* start the operating point with the reference diode on
+* From 0 V a few mismatch samples settle with iref near 1e12 V and every bias line off.
+.nodeset v(iref)=0.5
+
 * ports: 1 rfin, 2 outp, 3 outm
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vp2 outp 0 dc 0 ac 0 portnum 2 z0 50

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by hand calculation against the specification, and again by a second reading of the plan. The table keeps each finding with its failing case, its severity, what was done about it, and the run or test that shows it. Where the covering run belongs to a part that is not built yet, the entry says so, and the part stands in ``signoff/pending``.
+The plan was reviewed before any circuit was drawn, by hand calculation against the specification, and again by a second reading of the plan (SR1). The first whole circuit and the plan for its layout and model were then reviewed against run results, the sign-off tool's documentation and the kit's DRC deck (DR14 to DR21). The table keeps each finding with its failing case, its severity, what was done about it, and the run or test that shows it. Where the covering run belongs to a part that is not built yet, the entry says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,27 +16,27 @@ The plan was reviewed before any circuit was drawn, by hand calculation against 
      - Every budget ended exactly on its limit, so the extra gate capacitance of extracted RF fingers (up to 20 %) left Sds21 near 7.4 to 8 dB and NF above 5.0 dB at slow_hot.
      - serious
      - Typical budget of 14 dB, 3.3 dB and -10 dBm on the schematic, with reserves for corners and extraction. Inductors are retuned on the extracted netlist.
-     - ``sparam`` and ``noise`` at slow_hot on the schematic in ``signoff run``. The extracted penalty waits for the layouts.
+     - ``sparam`` and ``noise`` at every corner on the schematic and on the extraction (``make compare`` of 2026-12-23, in ``doc/extraction.rst``). At equal inductors the extraction has 0.9 to 1.3 dB more Sds21 and 0.13 to 0.27 dB less NF, because the extracted fingers carry ``pre_layout=0``. After the retune on the extraction the worst corner, slow_hot, has 15.14 dB and 2.36 dB (sign-off run of 2026-12-23).
    * - DR2
      - Separate 1:18 to 1:27 mirrors for MB1 and MB2 put 8 to 10 mV of threshold error into the balance, a 3 sigma imbalance of 1.5 to 2.5 dB.
      - serious
      - One reference diode (``vbal``) biases both balun gates through their own rppd resistors, at 1:4 with 3.6 um2 of gate area.
-     - The 40-sample imbalance row at slow_cold. The 300-sample run outside CI is pending.
+     - The 40-sample imbalance row at slow_cold on the extracted balun (-0.10 to 0.34 dB in the sign-off run of 2026-12-23), and the 300-sample run of ``make mismatch300`` in ``doc/mismatch300.rst``.
    * - DR3
      - The kit draws a 2 nm length offset for each instance whatever its area, and a multi-finger schematic device draws once where its extraction draws each finger.
      - serious
      - MB1 and MB2 are repeated single-finger instances with L of at least 0.18 um, and the three-sigma budget is (limit - abs(mean))/1.25.
-     - The 40-sample rows on the schematic. The extracted comparison waits for the balun layout.
+     - The 40-sample rows on the schematic and on the extracted balun (``make compare`` of 2026-12-23): the sigma of Sds21 is 0.270 dB and 0.231 dB, and the spreads of imbalance and phase error are tabled in ``doc/extraction.rst``.
    * - DR4
      - The rule gm1 = gm2 + gmb2 left out the gate dividers, the output resistances and the feedforward through Cgd of MB1, about 0.6 dB and -2 to -3.5 degrees of systematic error.
      - serious
      - Cg of 10 pF and Cci of 3 pF or more, and the two L-sections tuned apart to absorb the phase.
-     - ``sparam`` at every corner with no mismatch (0.014 dB and -0.18 degrees at slow_cold on the schematic in the sign-off run of 2026-12-23, tabled in the README), and the mean of the 40-sample run.
+     - ``sparam`` at every corner with no mismatch on the extraction (0.105 dB and 0.27 degrees at slow_cold in the sign-off run of 2026-12-23, tabled in the README), and the mean of the 40-sample run.
    * - DR5
      - With ``vbin`` held up by a current sink, the common-gate gate needed about 1.05 V at the slow corners, which a PMOS leg on 1.08 V could not keep in saturation.
      - serious
      - The tail inductor ``Lt`` returns ``vbin`` to ground, so MB2 sits at the same gate-source voltage as MB1.
-     - The ``bias`` bench at every corner, held by the row ``bias_margin`` (0.1 V). The least margin is 0.149 V, on M1 at slow_cold (schematic, sign-off run of 2026-12-23). The crossings run is pending.
+     - The ``bias`` bench at every corner on the extraction, held by the rows ``bias_margin_lna``, ``bias_margin_vb``, ``bias_margin_vbal`` and ``bias_margin_balun`` (DR17), in the sign-off run of 2026-12-23, and the crossings run of ``make crossings``, where every row is met (``doc/crossings.rst``).
    * - DR6
      - A phase error taken as a phase difference less 180 degrees reads -359 degrees for a sample at 181 degrees, so about half of a balanced sample set would fail.
      - serious
@@ -61,12 +61,12 @@ The plan was reviewed before any circuit was drawn, by hand calculation against 
      - A match centred on the schematic detunes after extraction, to -7.9 dB at 5.35 GHz.
      - moderate
      - Part of the input capacitance is a MIM beside Cgs, and S11 is held to -12 dB on the schematic.
-     - ``sparam`` at every corner on the schematic. The shift after extraction waits for the LNA layout.
+     - ``sparam`` at every corner, schematic against extracted (``make compare``). At equal inductors the S11 minimum lies 0.16 to 0.25 GHz higher on the extraction. Lg and Ls were retuned on the extraction, and the worst S11 is -14.19 dB at slow_hot (sign-off run of 2026-12-23).
    * - DR11
      - Run time was not planned, and an extracted transient can take 30 to 100 s.
      - moderate
      - Transients start from the operating point, settle 2 ns and measure 13 periods.
-     - The timed runs in ``doc/runtime.rst``. The extracted timing waits for the layouts.
+     - The timed runs in ``doc/runtime.rst``: one extracted ``tran`` at slow_cold takes 43.8 s and ``signoff run signoff/geobal.toml`` on the extraction 3 min 58 s. The model bench is not built yet.
    * - DR12
      - A cubic term fitted above the balun's cut-off level breaks, the tanks filter HD3, and the worst corner of IIP3 is not known.
      - moderate
@@ -75,10 +75,50 @@ The plan was reviewed before any circuit was drawn, by hand calculation against 
    * - DR13
      - At 0.1 GHz the circuit is nearly lossless and mu tends to 1/abs(S22), about 1.0005, so rounding decides the row.
      - moderate
-     - Mu is printed with six significant digits. The low-frequency loss comes from the output L-sections, not from the bias resistors as planned, and mu is 1.00005 at fast_cold on the schematic in the sign-off run of 2026-12-23 (see the note on low-frequency mu).
-     - ``sparam`` at every corner in ``signoff run``, and mu against frequency at typ in ``doc/typical.png``. The datasheet plot at fast_cold is pending.
+     - Mu is printed with six significant digits. The low-frequency loss came from the output L-sections, not from the bias resistors as planned, and mu was 1.00005 at fast_cold on the first circuit (see the note on low-frequency mu). The bleed resistors of DR14 now set it.
+     - ``sparam`` at every corner in ``signoff run``, with mu at 0.1 GHz (``mu_low``) tabled in ``doc/extraction.rst``. The datasheet plot at fast_cold is not made yet.
    * - SR1
      - Compression shows only the real part of the cubic term. Near the third-order null of M1 the real parts can cancel, so a term at 120 degrees reads IIP3 about 3 dB high (-14 dBm against a true -17 dBm).
      - serious
      - The harmonic bench keeps the phase of the fundamental at each level, and the fit takes the complex gain against A2, so IIP3 comes from abs(c).
      - ``tests/test_harmonic.py`` with a known quadrature term. The case holds on the transistors (schematic, sign-off run of 2026-12-23). At slow_hot the fitted term lies at 66 degrees, and its real part alone reads IIP3 3.9 dB high. The model's cubic term is pending with the model.
+   * - DR14
+     - Below 1 GHz each output sees the series MIM into a nearly lossless inductor, so S22 tends to a full reflection and mu reads 1.00005 at 0.1 GHz.
+     - serious
+     - A bleed rppd of 2 kohm (w = 1 um, l = 7.5 um) from each output to ``vss``, so ``outmatch`` has a ``vss`` port.
+     - ``sparam`` at every corner on the schematic, before and after (``signoff sim signoff/geobal.toml sparam --corner C --samples 0`` on copies with and without the bleed, 2026-12-23): mu at 0.1 GHz rose from 1.00005 to 1.00007 to between 1.0464 (slow_hot) and 1.0575 (fast_cold), for 0.094 to 0.101 dB of Sds21. The extraction gives the same mu (``doc/extraction.rst``).
+   * - DR15
+     - Once a block is drawn, a fault written into its SPICE never reaches a simulation, so a circuit fault in ``cells/lna.spice`` or ``cells/balun.spice`` would read as the clean copy.
+     - serious
+     - The circuit fault sits in ``cells/geobal.spice``, which stays schematic: ``Ls`` a factor of ten too large.
+     - ``tests/faults/ls_tenfold.patch``, caught by the row ``s11`` on the extraction in the faults check of ``signoff run signoff/geobal.toml`` (2026-12-23).
+   * - DR16
+     - The LNA and balun gains are measured in place, so their product is Sds21 for any circuit, and no honest circuit slip can fail ``model_agreement``.
+     - serious
+     - A short command bench ``model_gain`` prints the model's own Sds21, held to 9 dB by the project row ``model_sds21``, and the model fault (``Lt`` a factor of ten off) is aimed at it.
+     - Not built yet: the model, ``model_gain`` and the model fault stand in ``signoff/pending``.
+   * - DR17
+     - The ``bias`` bench read device probes by instance name, which extraction renames, so the first drawn core would have voided ``bias_margin``.
+     - serious
+     - The bench steps the supply down by 0.1 V after power-up and reads the moves of ``vb``, ``vbal`` and the LNA current from nets and from the loss resistors of the undrawn inductors. The bounds were set against the old probes in a sweep of the supply at every corner. The balun devices, which the step cannot see, are held by their drain-source voltage from the nets (the note on the bias step).
+     - The ``bias`` bench at every corner on the extraction in the sign-off run of 2026-12-23, with the old probes and the new figures side by side at every corner in the README. The bias block's own rows (``signoff/bias.toml``) fail a dead 100 uA or 200 uA leg at every corner.
+   * - DR18
+     - ``Cg`` as one 10 pF MIM covers 6675 um2, and the kit's DRC allows 5625 um2 for one MIM (MIM.g).
+     - moderate
+     - ``Cg`` is two 5 pF plates of 57.75 um square, in the schematic and in the layout, each with its own return.
+     - ``drc`` of ``signoff/balun.toml``: zero errors (2026-12-23).
+   * - DR19
+     - The run-time plan assumed seconds a run on the schematic, and it ran the harmonic deck three times a corner.
+     - moderate
+     - The harmonic deck runs once a corner, inside ``model``, and the model fault reruns only ``model_gain``. An extracted ``tran`` at slow_cold was timed before the plan was fixed.
+     - ``doc/runtime.rst``: 43.8 s for ``tran`` and 229 s for ``harmonic`` at slow_cold on the extraction. The model bench is not built yet, so the harmonic deck still has its own bench entry.
+   * - DR20
+     - A two-tone run over 25 ns holds 129.5 periods of the lower tone, and after a 2 ns settle the gate bias of MB2 is still moving through ``Cg`` and its 10 kohm.
+     - moderate
+     - Two-tone runs take 50 ns, and a transistor two-tone settles for at least 100 ns.
+     - Not built yet: ``make twotone`` and the model's two-tone stand in ``signoff/pending``.
+   * - DR21
+     - ``ind_q10`` was defined twice, by the configuration's schematic list and by an include in the top, and every run log warned of an ignored redefinition.
+     - moderate
+     - The top no longer includes the inductor. The configuration's schematic list supplies it once, and the configurations of ``lna`` and ``balun``, whose cells use no inductor, read it by one include.
+     - The run logs of ``signoff run`` on the four configurations of 2026-12-23 hold no warning at all.
