@@ -43,8 +43,8 @@ Whole runs
      - Wall time
      - CPU time
    * - ``signoff run signoff/geobal.toml``, three cores extracted
-     - 4 min 13 s
-     - 19 min 14 s
+     - 3 min 58 s
+     -
    * - ``signoff run signoff/lna.toml``
      - 5.6 s
      -
@@ -55,11 +55,14 @@ Whole runs
      - 5.5 s
      -
    * - ``make crossings`` (``signoff run crossings/crossings.toml``, six corners)
-     - 34 s
-     - 2 min 43 s
+     - 31 s
+     -
    * - ``make compare`` (``sparam`` and ``noise``, schematic and extracted, every corner)
-     - 50 s
-     - 4 min 36 s
+     - 37 s
+     -
+   * - ``make mismatch300`` (``sparam`` at slow_cold, 300 samples)
+     - 1 min 25 s
+     - 10 min 5 s
    * - ``signoff run signoff/geobal.toml`` on the schematic, before the layouts
      - 3 min 50 s
      - 17 min 14 s

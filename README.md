@@ -18,23 +18,25 @@ A cascode common-source LNA with inductive source degeneration is matched to 50 
 
 ## Results
 
-Every figure below comes from the schematic (transistors with the kit's models, estimated wire loads, inductors as lumped Q = 10 models), in the run `signoff run signoff/geobal.toml` of 2026-12-23. No layout is drawn yet, so no figure is from an extracted netlist, and the model rows are not measured.
+Every figure below comes from `signoff run signoff/geobal.toml` of 2026-12-23, with the cores of `lna`, `balun` and `bias` drawn and extracted (capacitance only) and the output match and the six inductors (lumped Q = 10 models) from their SPICE. The model rows are not measured yet, because the Verilog-A model is not built.
 
-| Figure | Limit | typ | Worst corner | Where |
-|---|---|---|---|---|
-| Sds21 at 5.2 GHz | at least 9 dB | 16.55 dB | 13.77 dB | slow_hot |
-| Noise figure at 5.2 GHz | at most 5.0 dB | 2.02 dB | 2.62 dB | slow_hot |
-| S11, 5.15 to 5.35 GHz | at most -8 dB | -17.7 dB | -15.8 dB | slow_hot |
-| Imbalance, 3 sigma of 40 samples | within 1.0 dB | | -0.18 to 0.20 dB | slow_cold |
-| Phase error, 3 sigma of 40 samples | within 6 deg | | -0.45 to 0.08 deg | slow_cold |
-| Mu, 0.1 to 20 GHz | above 1 | 1.00006 | 1.00005 | fast_cold |
-| Scs21, 0.1 to 20 GHz | below 0 dB | -15.7 dB | -15.3 dB | fast_cold |
-| Supply current, `iref` included | at most 11 mA | 6.11 mA | | typ only |
-| Transient gain of a -40 dBm tone | at least 9 dB | 16.54 dB | 13.76 dB | slow_hot |
-| IIP3 | at least -15 dBm, model | not measured | | model not built |
-| Model against transistors | at most 0.5 dB | not measured | | model not built |
+| Figure | Limit | typ | Worst | Where | Netlist |
+|---|---|---|---|---|---|
+| Sds21 at 5.2 GHz | at least 9 dB | 17.71 dB | 15.14 dB | slow_hot | extracted cores |
+| Noise figure at 5.2 GHz | at most 5.0 dB | 1.85 dB | 2.36 dB | slow_hot | extracted cores |
+| S11, 5.15 to 5.35 GHz | at most -8 dB | -16.3 dB | -14.2 dB | slow_hot | extracted cores |
+| Imbalance, 3 sigma of 40 samples | within 1.0 dB | | -0.10 to 0.34 dB | slow_cold | extracted cores |
+| Phase error, 3 sigma of 40 samples | within 6 deg | | 0.01 to 0.54 deg | slow_cold | extracted cores |
+| Mu, 0.1 to 20 GHz | above 1 | 1.0514 | 1.0464 | slow_hot | extracted cores |
+| Scs21, 0.1 to 20 GHz | below 0 dB | -11.6 dB | -10.7 dB | fast_cold | extracted cores |
+| Supply current, `iref` included | at most 11 mA | 6.08 mA | | typ only | extracted cores |
+| Transient gain of a -40 dBm tone | at least 9 dB | 17.71 dB | 15.14 dB | slow_hot | extracted cores |
+| IIP3 | at least -15 dBm, model | not measured | | | model not built |
+| Model against transistors | at most 0.5 dB | not measured | | | model not built |
 
-The bias network is fed from `iref` and holds no self-biased loop, so it needs no start-up circuit. The `supply` and `bias` benches start from power-up with the supply and the reference ramping together. The transient gain at typ is within 0.01 dB of Sds21, as it must be, since both are referred to the available power of the source. Mu is least at 0.1 GHz, where it tends to 1/abs(S22) of the nearly lossless output L-sections, so it is printed with six significant digits.
+The bias network is fed from `iref` and holds no self-biased loop, so it needs no start-up circuit. The `supply` and `bias` benches start from power-up with the supply and the reference ramping together, and the benches that start from the operating point set a node guess on `iref` (the note on the reference operating point). The transient gain is within 0.01 dB of Sds21 at every corner, as it must be, since both are referred to the available power of the source. Mu is least at 0.1 GHz, where a 2 kohm bleed resistor on each output gives the output port its loss.
+
+The extraction is faster than the schematic. Its fingers carry the kit's `pre_layout=0`, which drops the overlap and fringe capacitance that the model adds to a schematic device, and the wiring capacitance that comes back is smaller. At equal inductors the extracted circuit has about 1 dB more gain and its match lies about 0.2 GHz higher, so the inductors outside the cores were retuned on the extraction. The comparison at every corner is in `doc/extraction.rst`, the crossings of supply, temperature and process in `doc/crossings.rst`, and the balance over 300 mismatch samples in `doc/mismatch300.rst`.
 
 ### Balance and bias with no mismatch
 
@@ -42,30 +44,48 @@ The balance of the balun with no mismatch, from the `sparam` runs of the same si
 
 | Corner | Imbalance | Phase error |
 |---|---|---|
-| typ | -0.147 dB | -0.35 deg |
-| slow_hot | -0.142 dB | -1.33 deg |
-| slow_cold | 0.014 dB | -0.18 deg |
-| fast_cold | -0.144 dB | 0.36 deg |
+| typ | -0.046 dB | 0.23 deg |
+| slow_hot | -0.061 dB | -1.29 deg |
+| slow_cold | 0.105 dB | 0.27 deg |
+| fast_cold | -0.021 dB | 1.59 deg |
 
-Every current source keeps at least 0.1 V over its saturation voltage, a row of the project's own. The `bias` bench prints the margin of each source after power-up. At typ (`make typical`, 2026-12-23) they are:
+Every current source keeps at least 0.1 V over its saturation voltage. Extraction renames the devices inside a drawn core, so the `bias` bench no longer reads them. It steps the supply down by 0.1 V after power-up and reads how far `vb`, `vbal` and the LNA current move, and the least drain-source voltage of MB1 and MB2 from the nets. Each bound is the move that a source within 0.1 V of saturation shows at the corner where that move is least, found on the schematic in a sweep of the supply against the device probes of the earlier bench (the note on the bias step).
 
-| Device | Role | Margin |
-|---|---|---|
-| M1 | LNA input | 0.28 V |
-| M2 | LNA cascode | 0.44 V |
-| MB1 | balun, common source | 0.99 V |
-| MB2 | balun, common gate | 0.99 V |
-| MN1 | bias, NMOS mirror | 0.44 V |
-| MP1 | bias, source into `vbal` | 0.49 V |
-| MP2 | bias, source into `vb` | 0.33 V |
+The table puts both side by side at every corner. The probe margins come from a run of the earlier probes beside the new bench on the schematic (`signoff sim` of a scratch configuration at each corner's supply, 2026-12-23), and the new figures from the sign-off run on the extraction.
 
-The least margin over the corners is 0.149 V, on M1 at slow_cold.
+| Corner | M1 | M2 | MB1 | MB2 | MN1 | MP1 | MP2 | LNA current move | `vb` move | `vbal` move | MB1, MB2 drain-source |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| bound | 0.1 V | 0.1 V | 0.1 V | 0.1 V | 0.1 V | 0.1 V | 0.1 V | at most 12.4 % | at most 8.4 mV | at most 7.3 mV | at least 0.32 V |
+| typ | 0.284 V | 0.444 V | 0.995 V | 0.990 V | 0.442 V | 0.493 V | 0.328 V | 7.97 % | 5.02 mV | 3.90 mV | 1.077 V |
+| slow_hot | 0.161 V | 0.452 V | 0.855 V | 0.851 V | 0.264 V | 0.323 V | 0.163 V | 10.09 % | 6.59 mV | 4.90 mV | 0.959 V |
+| slow_cold | 0.149 V | 0.524 V | 0.911 V | 0.908 V | 0.307 V | 0.344 V | 0.176 V | 11.52 % | 7.47 mV | 4.87 mV | 0.961 V |
+| fast_cold | 0.404 V | 0.440 V | 1.136 V | 1.132 V | 0.629 V | 0.662 V | 0.490 V | 6.80 % | 4.49 mV | 3.30 mV | 1.195 V |
 
-The fitted IIP3 of the transistors (harmonic bench, complex cubic term) lies between -4.4 dBm (fast_cold) and -0.7 dBm (slow_hot). It is a stretch row of the project, because the specification judges IIP3 on the model. At slow_hot the cubic term lies at 66 degrees, so its real part alone, which is all that compression shows, would read IIP3 3.9 dB high. The spread of the fit over any three of the five levels is at most 0.61 dB.
+On the schematic the new figures at each corner agree with the extracted ones within 0.05 percentage points and 0.01 mV, because extraction adds only capacitance. The cascode M2 is not watched by the step, since its drain-source voltage does not move with the supply.
 
-The curves below come from the typical runs of `make typical`, drawn by `make plots` (`scripts/plot_typical.py`).
+The fitted IIP3 of the transistors (harmonic bench, complex cubic term) lies between -8.1 dBm (fast_cold) and -3.2 dBm (slow_hot) on the extraction. It is a stretch row of the project, because the specification judges IIP3 on the model. The spread of the fit over any three of the five levels is at most 0.44 dB.
+
+The curves below come from the typical runs of `make typical`, drawn by `make plots` (`scripts/plot_typical.py`). They were drawn on the schematic of the first circuit, before the cores were drawn and the inductors retuned.
 
 ![Sds21, Scs21, S11, noise figure, balance and mu at typ](doc/typical.png)
+
+## Drawn cores
+
+The cores of `lna`, `balun` and `bias` are drawn by one klayout.db script each in `layout/`, which places the kit's PCells, wires them and labels the ports. `make layout` writes `build/gds/CELL.gds`. Each core has a sign-off configuration of its own (`signoff/lna.toml`, `signoff/balun.toml`, `signoff/bias.toml`) with DRC, LVS, extraction and one row on the block alone. All three passed with SIGNOFF PASS on 2026-12-23.
+
+| Core | Size | Row on the block alone | On the extraction, over the corners |
+|---|---|---|---|
+| `lna` | 131.0 x 46.0 um | S11 of the LNA with Lg, Ls and Ld, its drain on the balun, at most -8 dB | -18.2 to -14.7 dB (slow_hot) |
+| `balun` | 119.3 x 141.3 um | phase error with no mismatch, `vbin` driven through the LNA's output network, within 6 deg | -1.29 to 1.59 deg (fast_cold) |
+| `bias` | 46.8 x 46.2 um | supply current 0.38 to 0.47 mA, `vb` 0.588 to 0.810 V, `vbal` 0.433 to 0.624 V | 0.390 to 0.459 mA, `vb` 0.654 to 0.736 V, `vbal` 0.481 to 0.567 V |
+
+M1 and M2 are one rfnmos column each on Metal3 buses, with `Cex` over the source bus and a short Metal5 and TopMetal1 ground for `Ls` and the cascode decoupling. MB1 and MB2 are one column of 32 single-finger cells, dummy, A, ABBA seven times, A, dummy, with equal drain trunks on Metal4 and Metal5 shielded by `vss`, and the two 5 pF plates of `Cg` beside the column. The PMOS mirror of the bias block is one interdigitated row of 8 um fingers around a common centre, the NMOS mirror is ABBA, and the balun reference diode of four MB1 fingers sits beside the `vbal` line. The pictures are drawn by `make layout-png` (`scripts/layout_png.py`).
+
+![lna core](doc/layout_lna.png)
+
+![balun core](doc/layout_balun.png)
+
+![bias core](doc/layout_bias.png)
 
 ## Ports
 
@@ -80,38 +100,48 @@ The curves below come from the typical runs of `make typical`, drawn by `make pl
 
 ## Blocks
 
-| Subcircuit | File | Ports |
-|---|---|---|
-| `lna` | `cells/lna.spice` | `in src drain vb vdd vss` |
-| `balun` | `cells/balun.spice` | `in vbin dp dm vbal vss` |
-| `bias` | `cells/bias.spice` | `iref vb vbal vdd vss` |
-| `outmatch` | `cells/outmatch.spice` | `d out vdd`, with the shunt inductor and the series MIM as parameters |
-| `ind_q10` | `cells/inductor.spice` | `a b`, parameter `l` |
-| `geobal` | `cells/geobal.spice` | `rfin outp outm iref vdd vss` |
+| Subcircuit | File | Ports | Drawn |
+|---|---|---|---|
+| `lna` | `cells/lna.spice` | `in src drain vb vdd vss` | `layout/lna.py` |
+| `balun` | `cells/balun.spice` | `in vbin dp dm vbal vss` | `layout/balun.py` |
+| `bias` | `cells/bias.spice` | `iref vb vbal vdd vss` | `layout/bias.py` |
+| `outmatch` | `cells/outmatch.spice` | `d out vdd vss`, with the shunt inductor and the series MIM as parameters | no |
+| `ind_q10` | `cells/inductor.spice` | `a b`, parameter `l` | no |
+| `geobal` | `cells/geobal.spice` | `rfin outp outm iref vdd vss` | no |
 
-The top `geobal` holds the blocks, the inductors Lg, Ls, Ld and Lt, and the estimated wire loads of the runs to the inductors. The output inductors Lbp and Lbm sit in the two `outmatch` instances. The leaf blocks are the cells of the sign-off configuration, and the benches include the top.
+The top `geobal` holds the blocks and three stages around them: `lna_input` (Lg, Ls), `lna_load` (Ld) and `balun_load` (Lt and the two `outmatch` instances with Lbp and Lbm), each with the estimated wire loads of the runs from the drawn cores to the inductors. The leaf blocks are the cells of the sign-off configuration, so every bench simulates the extraction of a drawn block, and the benches include the top. A change to the SPICE of a drawn block reaches no simulation until its layout script draws it too.
 
 ## Running it
 
-You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages pinned in `requirements.txt`, and `signoff`, the sign-off command installed on this machine. Only a run whose last line is SIGNOFF PASS is signed off. The present verdict is SIGNOFF OPEN, with the open items in `signoff/pending`.
+You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages pinned in `requirements.txt` (KLayout's Python module among them), and `signoff`, the sign-off command installed on this machine. Only a run whose last line is SIGNOFF PASS is signed off. The whole circuit stands at SIGNOFF OPEN, with the open items in `signoff/pending`, and the three drawn cores at SIGNOFF PASS.
 
 | Command | What it does |
 |---|---|
-| `make typical` | runs every bench at the typical corner on the schematic and prints the table of results |
-| `make plots` | draws `doc/typical.png` from the runs of `make typical` |
-| `make test` | installs the Python packages, runs the measurement tests, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make layout` | draws the three cores into `build/gds/` |
+| `make test` | installs the Python packages, runs the measurement tests, draws the cores, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make typical` | runs every bench of the whole circuit at the typical corner and prints the table of results |
+| `make compare` | runs `sparam` and `noise` at every corner on the schematic and on the extraction, and writes `doc/extraction_table.rst` |
+| `make crossings` | runs the crossings configuration `crossings/crossings.toml` and writes `doc/crossings_table.rst` |
+| `make mismatch300` | runs `sparam` on 300 mismatch samples at slow_cold |
+| `make plots`, `make layout-png` | draw `doc/typical.png` from the runs of `make typical`, and the pictures of the cores |
 
-CI runs `.ci/run`, which calls `make test`. Run times are recorded in `doc/runtime.rst`, the design review in `doc/design_review.rst`, and each design failure met so far in `doc/notes/`.
+CI runs `.ci/run`, which calls `make test`. The last four commands run outside CI, and their results are recorded in `doc/`. Run times are recorded in `doc/runtime.rst`, the design review in `doc/design_review.rst`, and each design failure met so far in `doc/notes/`.
 
 ## Benches
 
 | Bench | Analysis | Figures |
 |---|---|---|
-| `sparam` | three-port S-parameters, 0.1 to 20 GHz | `sds21_db s11_max_db imbalance_db phase_error_deg mu_min scs21_max_db` |
+| `sparam` | three-port S-parameters, 0.1 to 20 GHz | `sds21_db s11_max_db s11_min_ghz imbalance_db phase_error_deg mu_min mu_low scs21_max_db` |
 | `noise` | `.noise` on the differential output, 4.2 to 6.2 GHz | `nf_db` at 5.2 GHz, source noise at 290 K |
 | `tran` | -40 dBm tone at 5.2 GHz, 2 ns settling and 13 periods | `gain_db` |
 | `harmonic` | the same tone at -40 to -28 dBm in 3 dB steps | gain and phase at each level, HD2, HD3, complex cubic term, `iip3_dbm`, `cubic_spread_db` |
 | `supply` | transient from power-up, `iref` drawn from the supply | `idd_ma` |
-| `bias` | transient from power-up | margin of each current source, `margin_v` |
+| `bias` | transient from power-up, then the supply 0.1 V lower | `dlna_pct dvb_mv dvbal_mv vds_balun_v`, and the levels and branch currents |
+| `balun` | the balun alone at 5.2 GHz, `vbin` driven through the LNA's output network (`signoff/balun.toml`) | `phase_error_deg imbalance_db` |
+| `levels` | the bias block alone from power-up (`signoff/bias.toml`) | `idd_ma vb_v vbal_v` |
 
-The rppd bias resistors do contribute noise in `.noise`, as a run at typ that printed the contribution of each device showed. The benches write raw data into their run folder, and the scripts in `measure/` turn it into figures. Every gain is referred to the EMF of the 50 ohm source. The mixed-mode figures reorder the ports to `outp`, `outm`, `rfin` before the conversion, because scikit-rf pairs the first two ports. The phase error is the angle of -S21/S31, wrapped into (-180, 180]. The cubic term is fitted to the complex gain against the square of the source amplitude, so its quadrature part counts in IIP3 as well as the part that compression shows.
+The rppd bias resistors do contribute noise in `.noise`, as a run at typ that printed the contribution of each device showed. The benches write raw data into their run folder, and the scripts in `measure/` turn it into figures. Every gain is referred to the EMF of the 50 ohm source. The mixed-mode figures reorder the ports to `outp`, `outm`, `rfin` before the conversion, because scikit-rf pairs the first two ports. The phase error is the angle of -S21/S31, wrapped into (-180, 180]. `s11_min_ghz` is the frequency of the least S11 from 4 to 7 GHz, and `mu_low` is mu at 0.1 GHz. The cubic term is fitted to the complex gain against the square of the source amplitude, so its quadrature part counts in IIP3 as well as the part that compression shows.
+
+## Logic
+
+The specification asks for no logic yet, so the project has no SystemVerilog, no OpenROAD flow and no logic fault.
