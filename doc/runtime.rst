@@ -66,6 +66,9 @@ Whole runs
    * - ``signoff run signoff/geobal.toml`` on the schematic, before the layouts
      - 3 min 50 s
      - 17 min 14 s
+   * - ``.ci/run`` on a fresh clone with an empty HOME, three cores drawn
+     - 3 min 46 s
+     - 16 min 13 s
    * - ``.ci/run`` on a fresh clone, before the layouts
      - 4 min 8 s
      -
