@@ -13,8 +13,8 @@ all: typical
 deps:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
 
-# every bench at the typical corner, on the schematic
-typical:
+# every bench at the typical corner, on the extracted cores
+typical: layout
 	@mkdir -p build
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench at typ"; \

@@ -1,7 +1,5 @@
 Geobal balun alone, phase error and imbalance at 5.2 GHz
 .include ../cells/geobal.spice
-* ind_q10 for Ld, Lt and the l-sections, since no listed cell brings it in
-.include ../cells/inductor.spice
 
 * supply and reference
 vdd vdd 0 {vdd}

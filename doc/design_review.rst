@@ -120,5 +120,5 @@ The plan was reviewed before any circuit was drawn, by hand calculation against 
    * - DR21
      - ``ind_q10`` was defined twice, by the configuration's schematic list and by an include in the top, and every run log warned of an ignored redefinition.
      - moderate
-     - The top no longer includes the inductor. The configuration's schematic list supplies it once, and the configurations of ``lna`` and ``balun``, whose cells use no inductor, read it by one include.
+     - The top no longer includes the inductor. The configuration's schematic list supplies it once, and the configurations of ``lna`` and ``balun``, whose cells use no inductor, read it by one ``[spice] include``.
      - The run logs of ``signoff run`` on the four configurations of 2026-12-23 hold no warning at all.

@@ -23,11 +23,25 @@ def met(row, value):
     return row.get("min", -float("inf")) <= value <= row.get("max", float("inf"))
 
 
+def load(path):
+    """Corners and rows of a configuration and of the files it includes, from the project's root."""
+    if not Path(path).is_file():
+        fail("no configuration %s" % path)
+    config = tomllib.loads(Path(path).read_text())
+    corners, rows = list(config.get("corner", [])), list(config.get("spec", []))
+    included = config.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        more = load(name)
+        corners += more[0]
+        rows += more[1]
+    return corners, rows
+
+
 def main(argv):
     if len(argv) != 3:
         fail("usage: crossings_table.py CONFIG VALUES_CSV OUTPUT")
-    config = tomllib.loads(Path(argv[0]).read_text())
-    corners = [corner["name"] for corner in config["corner"]]
+    corner_tables, rows = load(argv[0])
+    corners = [corner["name"] for corner in corner_tables]
     values = {}
     with open(argv[1], newline="") as handle:
         for record in csv.DictReader(handle):
@@ -40,7 +54,7 @@ def main(argv):
              ".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit"]
     lines += ["     - " + corner.replace("_", " ") for corner in corners]
     misses = []
-    for row in config["spec"]:
+    for row in rows:
         lines += ["   * - " + row["name"], "     - " + limit(row)]
         for corner in corners:
             if (row["name"], corner) not in values:
@@ -52,7 +66,7 @@ def main(argv):
     lines += ["", "Missed: " + (", ".join(misses) if misses else "none") + ".", ""]
     Path(argv[2]).write_text("\n".join(lines))
     print("crossings_table: wrote %s, %d rows at %d crossings, %d missed"
-          % (argv[2], len(config["spec"]), len(corners), len(misses)))
+          % (argv[2], len(rows), len(corners), len(misses)))
 
 
 if __name__ == "__main__":

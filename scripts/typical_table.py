@@ -1,21 +1,9 @@
 """Table of the typical-corner figures from the logs of signoff sim."""
 
-import re
 import sys
 from pathlib import Path
 
-FIGURES = re.compile(r"^(\w+) typ: (.*)$")
-
-
-def figures(text, path):
-    for line in text.splitlines():
-        match = FIGURES.match(line)
-        if match:
-            pairs = [item.split("=", 1) for item in match[2].split(", ")]
-            if not all(len(pair) == 2 for pair in pairs):
-                sys.exit(f"typical_table: unreadable figures in {path}: {line}")
-            return match[1], pairs
-    sys.exit(f"typical_table: {path} holds no line of typical figures")
+from extraction_table import read_log
 
 
 def main(paths):
@@ -23,16 +11,19 @@ def main(paths):
         sys.exit("typical_table: no log given")
     rows, verdicts = [], []
     for path in map(Path, paths):
-        text = path.read_text()
-        bench, pairs = figures(text, path)
-        rows += [(f"{bench}.{name}", value) for name, value in pairs]
-        verdicts += [line for line in text.splitlines() if line.startswith("row ")]
+        nominal = read_log(path)[0]
+        typical = [(bench, values) for (bench, corner), values in nominal.items() if corner == "typ"]
+        if len(typical) != 1:
+            sys.exit(f"typical_table: {path} holds {len(typical)} lines of typical figures, not one")
+        bench, values = typical[0]
+        rows += [(f"{bench}.{name}", value) for name, value in values.items()]
+        verdicts += [line for line in path.read_text().splitlines() if line.startswith("row ")]
 
     # print figures, then the rows they judge
     width = max(len(name) for name, _ in rows)
-    print(f"{'figure'.ljust(width)}  value (typ, schematic)")
+    print(f"{'figure'.ljust(width)}  value (typ)")
     for name, value in rows:
-        print(f"{name.ljust(width)}  {value}")
+        print(f"{name.ljust(width)}  {value:.6g}")
     print()
     print("\n".join(verdicts))
 

@@ -8,7 +8,13 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import crossings_table  # noqa: E402
 
-CONFIG = Path(__file__).resolve().parent / "cases" / "crossings.toml"
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "tests" / "cases" / "crossings.toml"
+
+
+@pytest.fixture(autouse=True)
+def at_root(monkeypatch):
+    monkeypatch.chdir(ROOT)
 
 
 def build(tmp_path, records):
@@ -51,3 +57,13 @@ def test_missing_or_garbled_value_fails(tmp_path, records):
     with pytest.raises(SystemExit) as stop:
         build(tmp_path, records)
     assert "crossings_table:" in str(stop.value)
+
+
+def test_missing_include_fails(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text(CONFIG.read_text().replace("crossings_rows.toml", "nothing.toml"))
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\n")
+    with pytest.raises(SystemExit) as stop:
+        crossings_table.main([str(config), str(values), str(tmp_path / "table.rst")])
+    assert "no configuration tests/cases/nothing.toml" in str(stop.value)

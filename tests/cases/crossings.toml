@@ -1,6 +1,7 @@
 # Two crossings and two rows for the table tests
 kind = "models"
 kit = "ihp-sg13g2"
+include = "tests/cases/crossings_rows.toml"
 
 [[corner]]
 name = "low"
@@ -18,10 +19,4 @@ temp = 85
 name = "gain"
 figure = "sparam.sds21_db"
 min = 9
-unit = "dB"
-
-[[spec]]
-name = "return"
-figure = "sparam.s11_max_db"
-max = -8
 unit = "dB"
