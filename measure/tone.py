@@ -13,14 +13,18 @@ MIN_PERIODS = 10
 MIN_SAMPLES_PER_PERIOD = 20
 
 
-def check_window(time, path):
+def uniform_step(time, path):
+    """The time step of a linearized window."""
     if time.size < 3:
         raise MeasureError("%s: %d time points, too few for a window" % (path, time.size))
-
-    # Check for the uniform step of linearize
     step = (time[-1] - time[0]) / (time.size - 1)
     if np.max(np.abs(np.diff(time) - step)) > 1e-3 * step:
         raise MeasureError("%s: time steps are not uniform (was the data linearized?)" % path)
+    return step
+
+
+def check_window(time, path):
+    uniform_step(time, path)
 
     # Check that the window holds whole periods, with the closing point included
     periods = (time[-1] - time[0]) * FUNDAMENTAL

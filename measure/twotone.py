@@ -6,7 +6,7 @@ import numpy as np
 
 from measure import MeasureError, decibels, main, progress
 from measure.ngdata import read
-from measure.tone import phasor
+from measure.tone import phasor, uniform_step
 
 VECTORS = ["v(emf)", "v(outp)", "v(outm)"]
 LOWER = 5.18e9
@@ -19,13 +19,7 @@ EMPTY_MARGIN_DB = 20.0
 
 
 def check_window(time, path):
-    if time.size < 3:
-        raise MeasureError("%s: %d time points, too few for a window" % (path, time.size))
-
-    # Check for the uniform step of linearize
-    step = (time[-1] - time[0]) / (time.size - 1)
-    if np.max(np.abs(np.diff(time) - step)) > 1e-3 * step:
-        raise MeasureError("%s: time steps are not uniform (was the data linearized?)" % path)
+    step = uniform_step(time, path)
 
     # Check that the window holds whole periods of the tone spacing, so every product has its own bin
     beats = (time[-1] - time[0]) * SPACING
