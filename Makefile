@@ -2,10 +2,10 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam noise tran harmonic supply bias
+BENCHES := sparam noise tran supply bias model_gain model
 DRAWN := lna balun bias
 
-.PHONY: all typical plots test deps pytest layout signoff pending crossings mismatch300 compare layout-png clean
+.PHONY: all typical plots test deps model pytest layout signoff pending crossings mismatch300 compare layout-png clean
 
 all: typical
 
@@ -14,7 +14,7 @@ deps:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
 
 # every bench at the typical corner, on the extracted cores
-typical: layout
+typical: layout model
 	@mkdir -p build
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench at typ"; \
@@ -33,6 +33,11 @@ layout:
 	  echo "== layout $$cell"; \
 	  $(PYTHON) layout/$$cell.py build/gds/$$cell.gds || exit 1; \
 	done
+
+# compiled Verilog-A model
+model:
+	@mkdir -p build
+	openvaf --target_cpu generic -o build/geobal.osdi model/geobal.va
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -71,7 +76,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: deps pytest layout signoff pending
+test: deps model pytest layout signoff pending
 
 clean:
 	rm -rf build

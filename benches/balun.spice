@@ -11,13 +11,15 @@ iref vdd iref dc 50u
 xbias iref vb vbal vdd 0 bias
 
 * lna output as a Norton source
-* Taken once at typ from an ac run of lna_input and lna, driven from 50 ohm with the drain on an
-* ideal supply. The current is the short-circuit drain current per volt of source EMF, and R and C
-* are 1/Re(Y) and Im(Y)/w of the drain admittance with the source off. R and C return to vdd, so
-* they draw no DC current through Ld.
+* The defaults were taken at typ from an ac run of lna_input and lna, driven from 50 ohm with the
+* drain on an ideal supply, and the model bench sets them at each corner from the same run
+* (lna_output.spice). The current is the short-circuit drain current per volt of source EMF, and R
+* and C are 1/Re(Y) and Im(Y)/w of the drain admittance with the source off. R and C return to vdd,
+* so they draw no DC current through Ld.
+.param rnorton=1.79k cnorton=118f
 inorton vdd drain dc 0 ac 30.9m 70.1
-rnorton drain vdd 1.79k
-cnorton drain vdd 118f
+rnorton drain vdd {rnorton}
+cnorton drain vdd {cnorton}
 xload drain vdd 0 lna_load
 
 * balun, tail and output l-sections
@@ -32,5 +34,6 @@ let split = v(outp)/v(outm)
 let phase_error_deg = 180/pi*ph(-split)
 let imbalance_db = 20*log10(abs(split))
 print phase_error_deg imbalance_db
+wrdata balun.dat v(vbin) v(outp) v(outm)
 .endc
 .end

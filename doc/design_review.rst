@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by hand calculation against the specification, and again by a second reading of the plan (SR1). The first whole circuit and the plan for its layout and model were then reviewed against run results, the sign-off tool's documentation and the kit's DRC deck (DR14 to DR21). The table keeps each finding with its failing case, its severity, what was done about it, and the run or test that shows it. Where the covering run belongs to a part that is not built yet, the entry says so, and the part stands in ``signoff/pending``.
+The plan was reviewed before any circuit was drawn, by hand calculation against the specification, and again by a second reading of the plan (SR1). The first whole circuit and the plan for its layout and model were then reviewed against run results, the sign-off tool's documentation and the kit's DRC deck (DR14 to DR21), and the model fault once more when it was built (DR22). The table keeps each finding with its failing case, its severity, what was done about it, and the run or test that shows it. Where the covering run belongs to a part that is not built yet, the entry says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -45,13 +45,13 @@ The plan was reviewed before any circuit was drawn, by hand calculation against 
    * - DR7
      - signoff does not check the sign of a dB figure against a lone maximum, so a model error of -2.8 dB would pass.
      - serious
-     - The model bench is to print abs(model - transistors).
-     - Not built yet: the model and its tests are pending.
+     - The model bench prints abs(model - transistors).
+     - ``tests/test_model.py``: the model 2 dB low and 2 dB high and 0.49 and 0.51 dB off, on both sides, and a missing figure, which must fail. The planted model fault (DR16, DR22).
    * - DR8
      - A transient gain taken as vd/vin reads 3 dB above Sds21, so a circuit at 6.5 dB would pass the function rows.
      - serious
      - Every gain is referred to the source EMF, and ``tran.gain_db`` is differential output power over available input power.
-     - ``tests/test_tone.py`` (a known tone, the 3 dB case and a factor of 2), and ``tran.gain_db`` against ``sparam.sds21_db`` at typ in the README. The block-gain sum waits for the model bench.
+     - ``tests/test_tone.py`` (a known tone, the 3 dB case and a factor of 2), and ``tran.gain_db`` against ``sparam.sds21_db`` at typ in the README. The block-gain sum is the row ``block_sum`` on ``model_gain``, within 5e-8 dB of Sds21 at every corner on the extraction (sign-off run of 2026-12-23).
    * - DR9
      - scikit-rf pairs the first two ports in its mixed-mode conversion, so the natural port order pairs the input with an output.
      - moderate
@@ -66,22 +66,22 @@ The plan was reviewed before any circuit was drawn, by hand calculation against 
      - Run time was not planned, and an extracted transient can take 30 to 100 s.
      - moderate
      - Transients start from the operating point, settle 2 ns and measure 13 periods.
-     - The timed runs in ``doc/runtime.rst``: one extracted ``tran`` at slow_cold takes 43.8 s and ``signoff run signoff/geobal.toml`` on the extraction 3 min 58 s. The model bench is not built yet.
+     - The timed runs in ``doc/runtime.rst``: one extracted ``tran`` at slow_cold takes 43.8 s, and ``signoff run signoff/geobal.toml`` with the model benches and both faults 5 min 20 s.
    * - DR12
      - A cubic term fitted above the balun's cut-off level breaks, the tanks filter HD3, and the worst corner of IIP3 is not known.
      - moderate
      - Five harmonic levels from -40 to -28 dBm, below the level where the swing on ``vbin`` reaches the overdrive of MB2, a fit that must agree from any three, and IIP3 judged at every corner.
-     - The stretch rows ``iip3_harmonic`` and ``cubic_spread`` at every corner.
+     - The stretch rows ``iip3_harmonic`` and ``cubic_spread`` on the ``model`` bench at every corner. The spread is at most 0.44 dB (fast_cold), and the worst IIP3 lies at fast_cold.
    * - DR13
      - At 0.1 GHz the circuit is nearly lossless and mu tends to 1/abs(S22), about 1.0005, so rounding decides the row.
      - moderate
      - Mu is printed with six significant digits. The low-frequency loss came from the output L-sections, not from the bias resistors as planned, and mu was 1.00005 at fast_cold on the first circuit (see the note on low-frequency mu). The bleed resistors of DR14 now set it.
-     - ``sparam`` at every corner in ``signoff run``, with mu at 0.1 GHz (``mu_low``) tabled in ``doc/extraction.rst``. The datasheet plot at fast_cold is not made yet.
+     - ``sparam`` at every corner in ``signoff run``, with mu at 0.1 GHz (``mu_low``) tabled in ``doc/extraction.rst``. The datasheet plots mu from 0.1 to 20 GHz at fast_cold.
    * - SR1
      - Compression shows only the real part of the cubic term. Near the third-order null of M1 the real parts can cancel, so a term at 120 degrees reads IIP3 about 3 dB high (-14 dBm against a true -17 dBm).
      - serious
      - The harmonic bench keeps the phase of the fundamental at each level, and the fit takes the complex gain against A2, so IIP3 comes from abs(c).
-     - ``tests/test_harmonic.py`` with a known quadrature term. The case holds on the transistors (schematic, sign-off run of 2026-12-23). At slow_hot the fitted term lies at 66 degrees, and its real part alone reads IIP3 3.9 dB high. The model's cubic term is pending with the model.
+     - ``tests/test_harmonic.py`` with a known quadrature term. The case holds on the transistors (schematic, sign-off run of 2026-12-23). At slow_hot the fitted term lies at 66 degrees, and its real part alone reads IIP3 3.9 dB high. The model's cubic term is abs(c) with the sign of its real part, and the compiled model's two-tone IIP3 of a term at 120 degrees is tested against the intercept of abs(c) in ``tests/test_model.py``.
    * - DR14
      - Below 1 GHz each output sees the series MIM into a nearly lossless inductor, so S22 tends to a full reflection and mu reads 1.00005 at 0.1 GHz.
      - serious
@@ -95,8 +95,8 @@ The plan was reviewed before any circuit was drawn, by hand calculation against 
    * - DR16
      - The LNA and balun gains are measured in place, so their product is Sds21 for any circuit, and no honest circuit slip can fail ``model_agreement``.
      - serious
-     - A short command bench ``model_gain`` prints the model's own Sds21, held to 9 dB by the project row ``model_sds21``, and the model fault (``Lt`` a factor of ten off) is aimed at it.
-     - Not built yet: the model, ``model_gain`` and the model fault stand in ``signoff/pending``.
+     - A short command bench ``model_gain`` prints the model's own Sds21, held to 9 dB by the project row ``model_sds21``, and the model fault is aimed at it. The plan's slip on ``Lt`` proved too weak, so the fault sits on ``Ld`` (DR22).
+     - ``tests/faults/ld_tenth.patch``, caught by ``model_sds21`` on ``model_gain`` at all four corners in the faults check of ``signoff run signoff/geobal.toml`` (2026-12-23), from -14.37 to -10.13 dB.
    * - DR17
      - The ``bias`` bench read device probes by instance name, which extraction renames, so the first drawn core would have voided ``bias_margin``.
      - serious
@@ -111,14 +111,19 @@ The plan was reviewed before any circuit was drawn, by hand calculation against 
      - The run-time plan assumed seconds a run on the schematic, and it ran the harmonic deck three times a corner.
      - moderate
      - The harmonic deck runs once a corner, inside ``model``, and the model fault reruns only ``model_gain``. An extracted ``tran`` at slow_cold was timed before the plan was fixed.
-     - ``doc/runtime.rst``: 43.8 s for ``tran`` and 229 s for ``harmonic`` at slow_cold on the extraction. The model bench is not built yet, so the harmonic deck still has its own bench entry.
+     - ``doc/runtime.rst``: 43.8 s for ``tran`` and 229 s for ``harmonic`` at slow_cold on the extraction. The harmonic deck has no bench entry of its own, and the faults check of the sign-off run took 6 s.
    * - DR20
      - A two-tone run over 25 ns holds 129.5 periods of the lower tone, and after a 2 ns settle the gate bias of MB2 is still moving through ``Cg`` and its 10 kohm.
      - moderate
      - Two-tone runs take 50 ns, and a transistor two-tone settles for at least 100 ns.
-     - Not built yet: ``make twotone`` and the model's two-tone stand in ``signoff/pending``.
+     - The model's two-tone in ``model`` (50 ns after 10 ns, which the model's 31 ps all-pass needs), with ``measure/twotone.py`` refusing a window of a fractional spacing and a run whose empty bins are not 20 dB below IM3 (``tests/test_twotone.py``). ``make twotone`` on the transistors is recorded in ``doc/twotone.rst``.
    * - DR21
      - ``ind_q10`` was defined twice, by the configuration's schematic list and by an include in the top, and every run log warned of an ignored redefinition.
      - moderate
      - The top no longer includes the inductor. The configuration's schematic list supplies it once, and the configurations of ``lna`` and ``balun``, whose cells use no inductor, read it by one ``[spice] include``.
      - The run logs of ``signoff run`` on the four configurations of 2026-12-23 hold no warning at all.
+   * - DR22
+     - The model fault of the plan, ``Lt`` a factor of ten off, is not caught at every corner. ``vbin`` is loaded by gm + gmb of MB2 (about 25 mS), and ``Lt`` tunes out only about 5 mS, so ten times more ``Lt`` costs at most 0.9 dB of Sds21 and ten times less leaves 10.71 dB at typ and 15.55 dB at fast_cold.
+     - moderate
+     - The model fault is the LNA drain inductor ``Ld`` written ten times too small in ``cells/geobal.spice``, which stays schematic and which the LNA gain of the model follows. The design is unchanged.
+     - ``signoff sim signoff/geobal.toml model_gain --samples 0`` at every corner on copies with each slip (2026-12-23, the note on the model fault), and the faults check of the sign-off run.

@@ -42,9 +42,18 @@ Whole runs
    * - Run
      - Wall time
      - CPU time
-   * - ``signoff run signoff/geobal.toml``, three cores extracted
+   * - ``signoff run signoff/geobal.toml``, three cores extracted, with the model benches and both faults
+     - 5 min 20 s
+     - 24 min 20 s
+   * - ``signoff run signoff/geobal.toml``, three cores extracted, before the model
      - 3 min 58 s
      -
+   * - ``signoff sim signoff/geobal.toml model_gain --corner typ``
+     - 6.7 s
+     -
+   * - ``signoff sim signoff/geobal.toml model --corner typ``
+     - 3 min 31 s
+     - 3 min 34 s
    * - ``signoff run signoff/lna.toml``
      - 5.6 s
      -
@@ -73,4 +82,4 @@ Whole runs
      - 4 min 8 s
      -
 
-DRC of each drawn core runs on one thread in about 5 s, and LVS and extraction take about a second each. The model bench and its planted fault are not built yet, so their times are not known. The plan allows 30 minutes for CI.
+DRC of each drawn core runs on one thread in about 5 s, and LVS and extraction take about a second each. The ``model`` bench spends nearly all of its time in the harmonic deck, which it runs beside its short block benches, and the model's own runs take well under a second. The model fault reruns only ``model_gain``, so the faults check of the whole run took 6 s. The plan allows 30 minutes for CI.

@@ -1,0 +1,1 @@
+# Geobal benches

@@ -1,0 +1,26 @@
+Geobal LNA drain admittance at 5.2 GHz
+.include ../cells/geobal.spice
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref vdd iref dc 50u
+
+* start the operating point with the reference diode on
+* From 0 V a few mismatch samples settle with iref near 1e12 V and every bias line off.
+.nodeset v(iref)=0.5
+xbias iref vb vbal vdd 0 bias
+
+* source off, 50 ohm on the input
+rsrc rfin 0 50
+
+* lna with its input network, its drain on a 1 V probe at the supply
+xinput rfin gate src 0 lna_input
+xdut gate src drain vb vdd 0 lna
+vprobe drain 0 dc {vdd} ac 1
+
+.control
+ac lin 1 5.2G 5.2G
+let admittance = -i(vprobe)
+wrdata lna_output.dat admittance
+.endc
+.end

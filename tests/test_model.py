@@ -1,0 +1,135 @@
+# Model parameters, the compiled model and its error
+
+import shutil
+
+import numpy as np
+import pytest
+
+from benches import model as bench
+from measure import MeasureError, harmonic, model, twotone
+from wrdata import FREQUENCY, three_port, write, write_sparam
+
+CENTRE = np.array([5.2e9])
+OMEGA = 2 * np.pi * 5.2e9
+
+
+def write_point(path, *vectors):
+    return write(path, CENTRE, [np.array([value], dtype=complex) for value in vectors])
+
+
+# Block gains on known values
+def test_lna_gain_is_vbin_over_half_the_emf(tmp_path):
+    write_point(tmp_path / "lna.dat", 1.0, 4.0 * np.exp(2j))
+    gain = model.lna_gain(tmp_path)
+    assert abs(gain) == pytest.approx(8.0, rel=1e-9)
+    assert np.angle(gain) == pytest.approx(2.0, abs=1e-9)
+
+
+def test_lna_gain_follows_the_emf(tmp_path):
+    write_point(tmp_path / "lna.dat", 2.0j, 4.0)
+    assert model.lna_gain(tmp_path) == pytest.approx(-4.0j, rel=1e-9)
+
+
+def test_norton_of_a_known_admittance(tmp_path):
+    write_point(tmp_path / "lna_output.dat", 1 / 1790.0 + 1j * OMEGA * 118e-15)
+    resistance, capacitance = model.norton(tmp_path)
+    assert resistance == pytest.approx(1790.0, rel=1e-6)
+    assert capacitance == pytest.approx(118e-15, rel=1e-6)
+
+
+def test_active_drain_fails(tmp_path):
+    write_point(tmp_path / "lna_output.dat", -1 / 1790.0 + 1j * OMEGA * 118e-15)
+    with pytest.raises(MeasureError, match="not a passive source"):
+        model.norton(tmp_path)
+
+
+@pytest.mark.parametrize("outp, outm, imbalance", [(0.6, -0.5, 1.5836), (0.5, -0.6, -1.5836)])
+def test_balun_gain_and_split_in_both_orders(tmp_path, outp, outm, imbalance):
+    write_point(tmp_path / "balun.dat", 0.2j, outp, outm)
+    gain, measured, phase_error = model.balun_gain(tmp_path)
+    assert gain == pytest.approx(1.1 / (np.sqrt(2) * 0.2j), rel=1e-9)
+    assert measured == pytest.approx(imbalance, abs=1e-4)
+    assert phase_error == pytest.approx(0.0, abs=1e-9)
+
+
+def test_missing_block_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing file"):
+        model.balun_gain(tmp_path)
+
+
+def test_garbled_block_file_fails(tmp_path):
+    (tmp_path / "lna.dat").write_text(" 5.2e9 1 0 5.2e9 0.5 x\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        model.lna_gain(tmp_path)
+
+
+def test_block_file_without_5_2_ghz_fails(tmp_path):
+    write(tmp_path / "lna.dat", np.array([5.0e9]), [np.array([1.0 + 0j]), np.array([2.0 + 0j])])
+    with pytest.raises(MeasureError, match="no point at 5.2 GHz"):
+        model.lna_gain(tmp_path)
+
+
+# Cubic term of the model
+@pytest.mark.parametrize("angle, sign", [(120.0, -1.0), (-120.0, -1.0), (60.0, 1.0), (180.0, -1.0)])
+def test_cubic_keeps_the_magnitude(angle, sign):
+    assert model.cubic_parameter(3.0 * np.exp(1j * np.radians(angle))) == pytest.approx(sign * 3.0)
+
+
+# Error against the transistors
+@pytest.mark.parametrize("model_db, error", [(15.5, 2.0), (19.5, 2.0), (17.01, 0.49), (17.99, 0.49),
+                                             (16.99, 0.51), (18.01, 0.51)])
+def test_gain_error_is_unsigned(model_db, error):
+    assert model.gain_error(model_db, 17.5) == pytest.approx(error, abs=1e-9)
+    assert (model.gain_error(model_db, 17.5) <= 0.5) == (error < 0.5)
+
+
+def test_gain_error_of_a_missing_figure_fails():
+    with pytest.raises(MeasureError, match="not a number"):
+        model.gain_error(float("nan"), 17.5)
+
+
+def test_small_signal_of_an_ideal_split(tmp_path):
+    write_sparam(tmp_path, three_port(s21=0.5, s31=-0.5))
+    figures = model.small_signal(tmp_path)
+    assert figures["sds21_db"] == pytest.approx(20 * np.log10(np.sqrt(0.5)), abs=1e-6)
+    assert figures["imbalance_db"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["phase_error_deg"] == pytest.approx(0.0, abs=1e-9)
+
+
+# Compiled model on known parameters
+CARD = [("lna_gain_db", 19.5), ("lna_phase_deg", 122.0), ("balun_gain_db", -1.8),
+        ("balun_phase_deg", -152.0), ("imbalance_db", 0.4), ("phase_error_deg", -2.5)]
+
+
+@pytest.fixture
+def compiled():
+    if shutil.which("ngspice") is None or not bench.OSDI.is_file():
+        pytest.fail("ngspice or %s is missing; run make model first" % bench.OSDI)
+
+
+def simulate(tmp_path, deck, cubic):
+    card = model.model_card(CARD + [("cubic", cubic)])
+    name = deck.split(".")[0]
+    bench.simulate(tmp_path, name, bench.compose(deck, [card]))
+    return tmp_path
+
+
+def test_model_gain_and_split(compiled, tmp_path):
+    figures = model.small_signal(simulate(tmp_path, "model_sparam.spice", 0.0))
+    assert figures["sds21_db"] == pytest.approx(17.7, abs=1e-3)
+    assert figures["imbalance_db"] == pytest.approx(0.4, abs=1e-3)
+    assert figures["phase_error_deg"] == pytest.approx(-2.5, abs=1e-3)
+
+
+def test_model_intercept_of_a_cubic_at_120_degrees(compiled, tmp_path):
+    cubic = 2.0 * np.exp(1j * np.radians(120.0))
+    figures = dict((name, value) for name, value, _ in
+                   twotone.measure(str(simulate(tmp_path, "model_twotone.spice", model.cubic_parameter(cubic)))))
+    assert figures["iip3_dbm"] == pytest.approx(harmonic.intercept_dbm(abs(cubic)), abs=0.05)
+    assert figures["iip3_low_dbm"] == pytest.approx(figures["iip3_high_dbm"], abs=0.05)
+    assert figures["tone_gain_db"] == pytest.approx(17.7, abs=0.05)
+
+
+def test_failed_model_run_fails(compiled, tmp_path):
+    with pytest.raises(MeasureError, match="ngspice failed"):
+        bench.simulate(tmp_path, "broken", bench.compose("model_sparam.spice", [".model geobal_model nomodel"]))

@@ -18,7 +18,7 @@ A cascode common-source LNA with inductive source degeneration is matched to 50 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/geobal.toml` of 2026-12-23, with the cores of `lna`, `balun` and `bias` drawn and extracted (capacitance only) and the output match and the six inductors (lumped Q = 10 models) from their SPICE. The model rows are not measured yet, because the Verilog-A model is not built.
+Every figure below comes from `signoff run signoff/geobal.toml` of 2026-12-23, with the cores of `lna`, `balun` and `bias` drawn and extracted (capacitance only) and the output match and the six inductors (lumped Q = 10 models) from their SPICE. The IIP3 and the agreement come from the Verilog-A model, which the `model` bench fills at each corner from the block benches on the same extraction. The run ends in SIGNOFF PASS.
 
 | Figure | Limit | typ | Worst | Where | Netlist |
 |---|---|---|---|---|---|
@@ -31,8 +31,8 @@ Every figure below comes from `signoff run signoff/geobal.toml` of 2026-12-23, w
 | Scs21, 0.1 to 20 GHz | below 0 dB | -11.6 dB | -10.7 dB | fast_cold | extracted cores |
 | Supply current, `iref` included | at most 11 mA | 6.08 mA | | typ only | extracted cores |
 | Transient gain of a -40 dBm tone | at least 9 dB | 17.71 dB | 15.14 dB | slow_hot | extracted cores |
-| IIP3 | at least -15 dBm, model | not measured | | | model not built |
-| Model against transistors | at most 0.5 dB | not measured | | | model not built |
+| IIP3 | at least -15 dBm, model | -6.59 dBm | -8.07 dBm | fast_cold | model |
+| Model against transistors | at most 0.5 dB | 2e-8 dB | 4e-8 dB | slow_hot | model and extracted cores |
 
 The bias network is fed from `iref` and holds no self-biased loop, so it needs no start-up circuit. The `supply` and `bias` benches start from power-up with the supply and the reference ramping together, and the benches that start from the operating point set a node guess on `iref` (the note on the reference operating point). The transient gain is within 0.01 dB of Sds21 at every corner, as it must be, since both are referred to the available power of the source. Mu is least at 0.1 GHz, where a 2 kohm bleed resistor on each output gives the output port its loss.
 
@@ -63,7 +63,7 @@ The table puts both side by side at every corner. The probe margins come from a 
 
 On the schematic the new figures at each corner agree with the extracted ones within 0.05 percentage points and 0.01 mV, because extraction adds only capacitance. The cascode M2 is not watched by the step, since its drain-source voltage does not move with the supply.
 
-The fitted IIP3 of the transistors (harmonic bench, complex cubic term) lies between -8.1 dBm (fast_cold) and -3.2 dBm (slow_hot) on the extraction. It is a stretch row of the project, because the specification judges IIP3 on the model. The spread of the fit over any three of the five levels is at most 0.44 dB.
+The fitted IIP3 of the transistors (the harmonic deck inside the `model` bench, complex cubic term) lies between -8.10 dBm (fast_cold) and -3.18 dBm (slow_hot) on the extraction. It is a stretch row of the project, because the specification judges IIP3 on the model, whose two-tone IIP3 lies within 0.03 dB of the fit at every corner. The spread of the fit over any three of the five levels is at most 0.44 dB. The model's Sds21 equals that of the transistors because its LNA and balun gains are measured in place. The model, its benches and its limits are described in `doc/model.rst`.
 
 The curves below come from the typical runs of `make typical`, drawn by `make plots` (`scripts/plot_typical.py`). They were drawn on the schematic of the first circuit, before the cores were drawn and the inductors retuned.
 
@@ -113,12 +113,13 @@ The top `geobal` holds the blocks and three stages around them: `lna_input` (Lg,
 
 ## Running it
 
-You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages pinned in `requirements.txt` (KLayout's Python module among them), and `signoff`, the sign-off command installed on this machine. Only a run whose last line is SIGNOFF PASS is signed off. The whole circuit stands at SIGNOFF OPEN, with the open items in `signoff/pending`, and the three drawn cores at SIGNOFF PASS.
+You need ngspice 45, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages pinned in `requirements.txt` (KLayout's Python module among them), and `signoff`, the sign-off command installed on this machine. Only a run whose last line is SIGNOFF PASS is signed off. The whole circuit and the three drawn cores stand at SIGNOFF PASS, and the project's open items are listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make layout` | draws the three cores into `build/gds/` |
-| `make test` | installs the Python packages, runs the measurement tests, draws the cores, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make model` | compiles `model/geobal.va` with OpenVAF into `build/geobal.osdi` |
+| `make test` | installs the Python packages, compiles the model, runs the measurement tests, draws the cores, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 | `make typical` | runs every bench of the whole circuit at the typical corner and prints the table of results |
 | `make compare` | runs `sparam` and `noise` at every corner on the schematic and on the extraction, and writes `doc/extraction_table.rst` |
 | `make crossings` | runs the crossings configuration `crossings/crossings.toml` and writes `doc/crossings_table.rst` |
@@ -134,14 +135,15 @@ CI runs `.ci/run`, which calls `make test`. The last four commands run outside C
 | `sparam` | three-port S-parameters, 0.1 to 20 GHz | `sds21_db s11_max_db s11_min_ghz imbalance_db phase_error_deg mu_min mu_low scs21_max_db` |
 | `noise` | `.noise` on the differential output, 4.2 to 6.2 GHz | `nf_db` at 5.2 GHz, source noise at 290 K |
 | `tran` | -40 dBm tone at 5.2 GHz, 2 ns settling and 13 periods | `gain_db` |
-| `harmonic` | the same tone at -40 to -28 dBm in 3 dB steps | gain and phase at each level, HD2, HD3, complex cubic term, `iip3_dbm`, `cubic_spread_db` |
 | `supply` | transient from power-up, `iref` drawn from the supply | `idd_ma` |
 | `bias` | transient from power-up, then the supply 0.1 V lower | `dlna_pct dvb_mv dvbal_mv vds_balun_v`, and the levels and branch currents |
 | `balun` | the balun alone at 5.2 GHz, `vbin` driven through the LNA's output network (`signoff/balun.toml`) | `phase_error_deg imbalance_db` |
 | `levels` | the bias block alone from power-up (`signoff/bias.toml`) | `idd_ma vb_v vbal_v` |
+| `model_gain` | command: the LNA into the balun, the LNA's drain admittance, the balun driven through it, the model at small signal, and the whole circuit's S-parameters | the model's `sds21_db imbalance_db phase_error_deg`, its parameters `model_*`, `block_sum_error_db` |
+| `model` | command: the same, the harmonic deck (a 5.2 GHz tone at -40 to -28 dBm in 3 dB steps) and its fit, and the model with two tones of -35 dBm at 5.18 and 5.22 GHz | `iip3_dbm`, both sides, `gain_error_db`, `harmonic_iip3_dbm`, `cubic_spread_db` and the fit's figures |
 
 The rppd bias resistors do contribute noise in `.noise`, as a run at typ that printed the contribution of each device showed. The benches write raw data into their run folder, and the scripts in `measure/` turn it into figures. Every gain is referred to the EMF of the 50 ohm source. The mixed-mode figures reorder the ports to `outp`, `outm`, `rfin` before the conversion, because scikit-rf pairs the first two ports. The phase error is the angle of -S21/S31, wrapped into (-180, 180]. `s11_min_ghz` is the frequency of the least S11 from 4 to 7 GHz, and `mu_low` is mu at 0.1 GHz. The cubic term is fitted to the complex gain against the square of the source amplitude, so its quadrature part counts in IIP3 as well as the part that compression shows.
 
 ## Logic
 
-The specification asks for no logic yet, so the project has no SystemVerilog, no OpenROAD flow and no logic fault.
+The specification asks for no logic yet, so the project has no SystemVerilog, no OpenROAD flow and no logic fault. The gain step for strong signals, which will bring the first logic, comes later.
