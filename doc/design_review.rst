@@ -123,7 +123,7 @@ The plan was reviewed before any circuit was drawn, by hand calculation against 
      - The top no longer includes the inductor. The configuration's schematic list supplies it once, and the configurations of ``lna`` and ``balun``, whose cells use no inductor, read it by one ``[spice] include``.
      - The run logs of ``signoff run`` on the four configurations of 2026-12-23 hold no warning at all.
    * - DR22
-     - The model fault of the plan, ``Lt`` a factor of ten off, is not caught at every corner. ``vbin`` is loaded by gm + gmb of MB2 (about 25 mS), and ``Lt`` tunes out only about 5 mS, so ten times more ``Lt`` costs at most 0.9 dB of Sds21 and ten times less leaves 10.71 dB at typ and 15.55 dB at fast_cold.
+     - The model fault of the plan, ``Lt`` a factor of ten off, is not caught at every corner. The admittance on ``vbin`` has a real part of about 25 mS at typ, mostly gm + gmb of MB2, and ``Lt`` tunes out only about 5 mS, so ten times more ``Lt`` costs at most 0.9 dB of Sds21 and ten times less leaves 10.71 dB at typ and 15.55 dB at fast_cold.
      - moderate
      - The model fault is the LNA drain inductor ``Ld`` written ten times too small in ``cells/geobal.spice``, which stays schematic and which the LNA gain of the model follows. The design is unchanged.
      - ``signoff sim signoff/geobal.toml model_gain --samples 0`` at every corner on copies with each slip (2026-12-23, the note on the model fault), and the faults check of the sign-off run.

@@ -32,6 +32,6 @@ The plan aimed the model fault at the tail inductor ``Lt``, written a factor of 
      - 15.55 dB
      - -10.13 dB
 
-The cause is the low impedance of ``vbin``. The source of MB2 loads it with gm + gmb of about 25 mS, while ``Lt`` only tunes out about 160 fF, an admittance of 5 mS at 5.2 GHz. A larger ``Lt`` leaves that 5 mS in place, so the gain falls by at most 0.9 dB. A smaller one shunts ``vbin`` with 51 mS and costs 4 to 9 dB, which fails the row only at the slow corners, and at slow_cold by 0.09 dB.
+The cause is the low impedance of ``vbin``. Its admittance at typ is 24.7 - j3.7 mS, mostly gm + gmb of MB2 (an ac probe on ``vbin`` in a copy of the balun deck of the sign-off run), while ``Lt`` only tunes out about 160 fF, an admittance of 5 mS at 5.2 GHz. A larger ``Lt`` leaves that 5 mS in place, so the gain falls by at most 0.9 dB. A smaller one shunts ``vbin`` with 51 mS and costs 4 to 9 dB, which fails the row only at the slow corners, and at slow_cold by 0.09 dB.
 
 The fault was moved to the LNA drain inductor ``Ld``, written ten times too small in the same file, which stays schematic. It detunes the LNA's drain tank and takes the model's Sds21 below -10 dB at every corner, so ``model_sds21`` on ``model_gain`` catches it with a margin of 19 dB or more (``tests/faults/ld_tenth.patch``). The design is unchanged.
