@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise tran harmonic supply bias
 DRAWN := lna balun bias
 
-.PHONY: all typical plots test deps pytest layout signoff pending crossings mismatch300 compare layout-png clean
+.PHONY: all typical plots test deps pytest layout signoff pending crossings mismatch300 compare layout-png datasheet clean
 
 all: typical
 
@@ -66,6 +66,10 @@ compare: layout
 # pictures of the drawn cores
 layout-png: layout
 	$(PYTHON) scripts/layout_png.py $(foreach cell,$(DRAWN),build/gds/$(cell).gds doc/layout_$(cell).png)
+
+# datasheet from a finished sign-off run, outside CI (DATASHEET_RUN=FOLDER for another run)
+datasheet:
+	$(PYTHON) scripts/datasheet.py $(or $(DATASHEET_RUN),build/signoff/geobal)
 
 pending:
 	@echo "== signoff/pending"

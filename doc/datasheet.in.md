@@ -1,0 +1,107 @@
+# Geobal datasheet
+
+Geobal is a 5.2 GHz low-noise amplifier with an integrated active balun, for the Wi-Fi receiver of a wireless microcontroller. It is built in IHP SG13G2 with sg13_lv MOS devices and runs from 1.2 V. You feed it the single-ended signal of a 50 ohm antenna at `rfin`, and it drives a differential mixer with a balanced pair at `outp` and `outm`.
+
+A cascode common-source LNA with inductive source degeneration gives the 50 ohm input match and most of the gain. It drives a common-source/common-gate active balun, in which MB1 takes the signal on its gate and MB2 on its source, so the two drain currents are in antiphase. Each balun drain has an L-section into its 50 ohm load. A current-mirror network biases both stages from a reference current that you supply. Imbalance and phase error are not trimmed.
+
+Every figure in this datasheet comes from one sign-off run, {{run}}, unless its caption says otherwise.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| `rfin` | input | single-ended RF input, 50 ohm, AC coupled inside |
+| `outp` | output | in-phase output of the common-source branch, AC coupled, into 50 ohm |
+| `outm` | output | antiphase output of the common-gate branch, AC coupled, into 50 ohm |
+| `iref` | input | 50 uA reference current, sunk by the IP |
+| `vdd` | supply | 1.2 V nominal, 1.08 to 1.32 V |
+| `vss` | ground | one ground for every block, joined at this port |
+
+## Supply and reference current
+
+Geobal runs from one supply at `vdd`, 1.2 V nominal. You must feed a 50 uA current into `iref` from a source referred to `vdd`. An NMOS and a PMOS mirror copy the reference into two diodes, one finger of M1 for the LNA gate line `vb` and four fingers of MB1 for both balun gates on `vbal`, and the LNA and balun currents follow those diodes. The supply current in the table below counts the reference current too.
+
+The bias network has no self-biased loop, so it needs no start-up circuit. The supply and the reference may ramp up together. The testbenches that start from power-up ramp both from zero in 200 ns.
+
+## Operating conditions
+
+The figures hold over the process corners of the kit, a supply from 1.08 to 1.32 V and a temperature from -40 to 85 C. The sign-off judges every row at the four corners below. The slow corners take the low supply and the fast corner the high one. The other crossings of process, supply, temperature and passives were run once outside the sign-off and are recorded in the project's document Crossings, where every row is met.
+
+{{corners}}
+
+Mismatch is simulated on 40 samples with fixed seeds at slow_cold and 1.08 V, where the balance rows are judged.
+
+## Driving and loading
+
+Drive `rfin` from a 50 ohm source. `rfin` needs no DC bias, because the input capacitor blocks DC inside the IP. The gate inductor `Lg` and the source inductor `Ls` set the input match, which is centred on 5.25 GHz.
+
+Load `outp` and `outm` with 50 ohm each to ground, as the input of the mixer does. This is 100 ohm differential with the common mode terminated in 25 ohm, and every gain, the common-mode gain and the stability factor hold for that load. A load that leaves the common mode open is not covered. Each output has a series MIM capacitor and a 2 kohm rppd bleed resistor to `vss`, so it sits at 0 V DC.
+
+Every gain is referred to the EMF of the 50 ohm source, so Sds21 is the transducer gain from the available input power to the power in the two loads. Sds21 is (S21 - S31)/sqrt(2) and Scs21 is (S21 + S31)/sqrt(2), with port 1 `rfin`, port 2 `outp` and port 3 `outm`. The imbalance is 20 log abs(S21/S31) and the phase error is the angle of -S21/S31, both signed. Mu is taken on the two-port of `rfin` and the differential output, with the common mode terminated.
+
+Keep the input below about -22 dBm, where the balun devices cut off. The harmonic testbench drives -40 to -28 dBm.
+
+## Specification
+
+The table gives every row of the Geobal specification and, marked "project", the rows that the project adds. Each row is judged at every corner, unless the specification names fewer, and the balance rows over the mismatch samples. Worst is the value closest to the limit, and Where names its corner. For the two balance rows, Worst gives the mean minus and plus three sigma of the samples, and Typical gives the figure at typ without mismatch. Status is the verdict of the sign-off run on that row. A stretch row is printed and gates nothing.
+
+Source tells you what was simulated. "extraction" means the drawn cores `lna`, `balun` and `bias` extracted with capacitance only, with the output match `outmatch` and the six inductors from their SPICE. The sign-off's own table calls these rows "schematic", because part of the circuit stays SPICE. "model" means the Verilog-A model of Geobal, compiled with OpenVAF, which takes its gain, balance and cubic term at each corner from testbenches of the extracted blocks. The model testbenches also run the harmonic testbench and the block testbenches on the transistors, and the rows taken from those come from the extraction. {{unmeasured}}
+
+{{rows}}
+
+The figures of the rows at each corner are:
+
+{{corner_figures}}
+
+## Curves
+
+Each curve is drawn from the data files of the run named in its caption, with the same measurement code that gives the rows their figures.
+
+![Sds21, Scs21 and S11 at every corner](datasheet_sparam.png)
+
+Sds21, Scs21 and S11 from 0.1 to 20 GHz and from 4.2 to 6.2 GHz, at every corner. The grey band is 5.15 to 5.35 GHz, the black bar the S11 limit and the triangle the Sds21 limit. Bench `sparam` of {{run}}.
+
+![Noise figure at every corner](datasheet_nf.png)
+
+Noise figure from `.noise`, with the source noise at 290 K, at every corner. Bench `noise` of {{run}}.
+
+![Imbalance and phase error at slow_cold](datasheet_balance.png)
+
+Imbalance and phase error at slow_cold over the 40 mismatch samples (mean, mean and three sigma, least and most) and with no mismatch. The rows judge them at 5.2 GHz (grey line). Bench `sparam` of {{run}}.
+
+![Stability factor mu at fast_cold](datasheet_mu.png)
+
+Stability factor mu at fast_cold, the corner of highest gain, with the limit of 1. The least mu of every corner is in the table of figures at each corner. Bench `sparam` of {{run}}.
+
+![Gain compression and IM3 of the model](datasheet_model.png)
+
+Gain compression and third-order products of the Verilog-A model against input power. This curve is drawn from the runs of the model, not from the sign-off run above.
+
+## Drawn cores
+
+The cores of `lna`, `balun` and `bias` are drawn with the kit's PCells, each by its own script, and each is clean in DRC and LVS in its own sign-off configuration. The inductors and the output match lie outside the cores.
+
+| Core | Size | Contents |
+|---|---|---|
+| `lna` | 131.0 x 46.0 um | M1 and M2 as one rfnmos column each, `Cex` over the source bus, a short ground for `Ls` and the cascode decoupling |
+| `balun` | 119.3 x 141.3 um | MB1 and MB2 in one column of 32 single-finger cells (dummy, A, ABBA seven times, A, dummy) with equal drain trunks, and the two 5 pF plates of `Cg` |
+| `bias` | 46.8 x 46.2 um | the PMOS mirror interdigitated about a common centre, the NMOS mirror in ABBA, and the balun reference diode beside the `vbal` line |
+
+![lna core](layout_lna.png)
+
+![balun core](layout_balun.png)
+
+![bias core](layout_bias.png)
+
+## What the figures do not cover
+
+- The six inductors and the output match are not drawn. The inductors are lumped models with a Q of 10 at 5.2 GHz, set by a fixed series resistance, so their self-resonance, their coupling and any other Q are not simulated.
+- The extraction gives capacitance only. Wire resistance, and the inductance of the ground returns of `Ls` and `Cg`, are not in any run.
+- The wiring from the cores to the inductors is an estimated 20 fF load on each net.
+- The testbenches join the ports directly to the 50 ohm source and loads, so no pad, bond wire or board trace is included.
+- The reference current is an ideal source in every testbench, so its noise and its output resistance are not included.
+- The agreement row of the model cannot show a fault in the circuit, because the LNA and balun gains are measured in place and their product is Sds21 for any circuit. The model's own Sds21 row holds it to the gain limit instead.
+- The Verilog-A model holds no noise. The noise figure comes from `.noise` on the transistors alone.
+- The input intercept of the specification is judged on the model with two tones. On the transistors it is fitted from a single-tone testbench, as a stretch row of the project, and no two-tone run on the transistors is part of the sign-off.
+- Mismatch is simulated at slow_cold only. The sigma of 40 samples carries about 11 percent of error, and a run of 300 samples is recorded in the project's document Balance over 300 mismatch samples.
+- A gain step for strong signals and the mixer are not part of Geobal yet.

@@ -1,0 +1,9 @@
+# Datasheet test
+
+From {{run}}.
+
+{{corners}}
+
+{{rows}}
+
+{{corner_figures}}
