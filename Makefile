@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise tran supply bias model_gain model
 DRAWN := lna balun bias
 
-.PHONY: all typical plots test deps model pytest layout signoff pending crossings mismatch300 compare layout-png clean
+.PHONY: all typical plots test deps model pytest layout signoff pending crossings mismatch300 compare layout-png datasheet clean
 
 all: typical
 
@@ -24,7 +24,7 @@ typical: layout model
 
 # curves of the typical runs, after make typical
 plots:
-	$(PYTHON) scripts/plot_typical.py doc/typical.png
+	$(PYTHON) scripts/plot_typical.py build/typical.png
 
 # drawn cores, one script a block
 layout:
@@ -71,6 +71,11 @@ compare: layout
 # pictures of the drawn cores
 layout-png: layout
 	$(PYTHON) scripts/layout_png.py $(foreach cell,$(DRAWN),build/gds/$(cell).gds doc/layout_$(cell).png)
+
+# datasheet from a finished sign-off run, outside CI (DATASHEET_RUN=FOLDER for another run)
+datasheet: model
+	$(PYTHON) scripts/datasheet.py $(or $(DATASHEET_RUN),build/signoff/geobal)
+	$(PYTHON) scripts/model_curves.py $(or $(DATASHEET_RUN),build/signoff/geobal) doc/datasheet_model.png typ worst
 
 pending:
 	@echo "== signoff/pending"

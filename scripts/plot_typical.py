@@ -75,4 +75,4 @@ def main(output):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "doc/typical.png")
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/typical.png")

@@ -65,9 +65,7 @@ On the schematic the new figures at each corner agree with the extracted ones wi
 
 The fitted IIP3 of the transistors (the harmonic deck inside the `model` bench, complex cubic term) lies between -8.10 dBm (fast_cold) and -3.18 dBm (slow_hot) on the extraction. It is a stretch row of the project, because the specification judges IIP3 on the model, whose two-tone IIP3 lies within 0.03 dB of the fit at every corner. The spread of the fit over any three of the five levels is at most 0.44 dB. The model's Sds21 equals that of the transistors because its LNA and balun gains are measured in place. The model, its benches and its limits are described in `doc/model.rst`.
 
-The curves below come from the typical runs of `make typical`, drawn by `make plots` (`scripts/plot_typical.py`). They were drawn on the schematic of the first circuit, before the cores were drawn and the inductors retuned.
-
-![Sds21, Scs21, S11, noise figure, balance and mu at typ](doc/typical.png)
+The datasheet in `doc/datasheet.md` is the user guide to the IP. It gives every row at each corner with its source and its run, and the curves of the same sign-off run: Sds21, Scs21 and S11 at every corner, the noise figure, the balance over the 40 samples, mu at fast_cold, and the model's two-tone against input power. `make datasheet` rebuilds it from `build/signoff/geobal`.
 
 ## Drawn cores
 
@@ -124,9 +122,10 @@ You need ngspice 45, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 
 | `make compare` | runs `sparam` and `noise` at every corner on the schematic and on the extraction, and writes `doc/extraction_table.rst` |
 | `make crossings` | runs the crossings configuration `crossings/crossings.toml` and writes `doc/crossings_table.rst` |
 | `make mismatch300` | runs `sparam` on 300 mismatch samples at slow_cold |
-| `make plots`, `make layout-png` | draw `doc/typical.png` from the runs of `make typical`, and the pictures of the cores |
+| `make plots`, `make layout-png` | draw `build/typical.png` from the runs of `make typical`, and the pictures of the cores |
+| `make datasheet` | writes `doc/datasheet.md` and its curves from the sign-off run in `build/signoff/geobal` |
 
-CI runs `.ci/run`, which calls `make test`. The last four commands run outside CI, and their results are recorded in `doc/`. Run times are recorded in `doc/runtime.rst`, the design review in `doc/design_review.rst`, and each design failure met so far in `doc/notes/`.
+CI runs `.ci/run`, which calls `make test`. Every command below `make test` in the table runs outside CI, and its results are recorded in `doc/`. Run times are recorded in `doc/runtime.rst`, the design review in `doc/design_review.rst`, and each design failure met so far in `doc/notes/`.
 
 ## Benches
 
