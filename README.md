@@ -20,6 +20,8 @@ A cascode common-source LNA with inductive source degeneration is matched to 50 
 
 Every figure below comes from `signoff run signoff/geobal.toml` of 2026-12-23, with the cores of `lna`, `balun` and `bias` drawn and extracted (capacitance only) and the output match and the six inductors (lumped Q = 10 models) from their SPICE. The IIP3 and the agreement come from the Verilog-A model, which the `model` bench fills at each corner from the block benches on the same extraction. The run ends in SIGNOFF PASS.
 
+The release run, `signoff run --release` on `signoff/geobal.toml`, `signoff/lna.toml`, `signoff/balun.toml` and `signoff/bias.toml` (2026-12-23), ended in SIGNOFF PASS on each, with no open item and no row out of reach. What stays in `signoff/pending` are the project's own rows, which no check reads: the findings kept open from the layout and the sign-off's labels.
+
 | Figure | Limit | typ | Worst | Where | Netlist |
 |---|---|---|---|---|---|
 | Sds21 at 5.2 GHz | at least 9 dB | 17.71 dB | 15.14 dB | slow_hot | extracted cores |
