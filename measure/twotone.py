@@ -21,11 +21,12 @@ EMPTY_MARGIN_DB = 20.0
 def check_window(time, path):
     step = uniform_step(time, path)
 
-    # Check that the window holds whole periods of the tone spacing, so every product has its own bin
-    beats = (time[-1] - time[0]) * SPACING
+    # Check that the window holds whole periods of half the spacing, so every product and every
+    # empty bin between them falls on its own bin
+    beats = (time[-1] - time[0]) * SPACING / 2
     if round(beats) < 1 or abs(beats - round(beats)) > 1e-3:
-        raise MeasureError("%s: window of %.4g ns holds %.4f periods of the %.0f MHz spacing, not a whole number"
-                           % (path, (time[-1] - time[0]) * 1e9, beats, SPACING / 1e6))
+        raise MeasureError("%s: window of %.4g ns holds %.4f periods of %.0f MHz, not a whole number"
+                           % (path, (time[-1] - time[0]) * 1e9, beats, SPACING / 2e6))
     highest = 2 * UPPER - LOWER
     if 1.0 / (step * highest) < MIN_SAMPLES_PER_PERIOD:
         raise MeasureError("%s: %.1f samples per period of %.4g GHz, need at least %d"

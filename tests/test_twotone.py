@@ -82,6 +82,13 @@ def test_window_of_a_fractional_spacing_fails(run, tmp_path):
     assert "not a whole number" in error_line(errors)
 
 
+def test_window_of_one_spacing_period_fails(run, tmp_path):
+    # 25 ns holds whole periods of the 40 MHz spacing but puts the empty bins between two
+    status, _, errors = figures_of(run, tmp_path, 2e-3, cubic(5.0, -2.0), time=WINDOW[:12501])
+    assert status == 1
+    assert "not a whole number" in error_line(errors)
+
+
 def test_unsettled_run_fails(run, tmp_path):
     # A bias line still moving with a 20 ns time constant
     drift = 1e-3 * np.exp(-(WINDOW - WINDOW[0]) / 20e-9) * np.cos(2 * np.pi * 5.2e9 * WINDOW)
