@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise tran harmonic supply bias
 DRAWN := lna balun bias
 
-.PHONY: all typical plots test deps pytest layout signoff pending crossings mismatch300 compare layout-png clean
+.PHONY: all typical plots test deps pytest layout signoff pending crossings mismatch300 compare twotone layout-png clean
 
 all: typical
 
@@ -62,6 +62,21 @@ compare: layout
 	  signoff sim signoff/geobal.toml $$bench > build/compare/extracted.$$bench.log 2>&1 || exit 1; \
 	done
 	$(PYTHON) scripts/extraction_table.py build/compare doc/extraction_table.rst
+
+# two-tone intercept on the transistors at typ and at the model's worst corner, outside CI
+# The worst corner comes from the values of the last sign-off run. The runs go three side by side.
+twotone: layout
+	@worst=$$($(PYTHON) scripts/twotone_table.py --worst build/signoff/geobal/spec/values.csv) || exit 1; \
+	rm -rf build/twotone; mkdir -p build/twotone; \
+	for corner in typ $$worst; do \
+	  for tone in 6.3246m 17.825m; do echo "$$corner $$tone"; done; \
+	done | sort -u | xargs -P 3 -n 2 sh -c '\
+	  log=build/twotone/$$0.$$1.log; \
+	  echo "== twotone at $$0, $$1 per tone"; \
+	  echo "signoff sim twotone/twotone.toml twotone --corner $$0 --at tone=$$1" > $$log; \
+	  signoff sim twotone/twotone.toml twotone --corner $$0 --at tone=$$1 --out build/twotone/$$0.$$1 >> $$log 2>&1 \
+	    || { cat $$log; exit 1; }'
+	$(PYTHON) scripts/twotone_table.py build/signoff/geobal/spec/values.csv doc/twotone_table.rst build/twotone/*.log
 
 # pictures of the drawn cores
 layout-png: layout
