@@ -1,0 +1,101 @@
+Two-tone intercept on the transistors
+=====================================
+
+The IIP3 row of the sign-off is judged on the Verilog-A model, whose cubic term is fitted from the single-tone harmonic bench. The two-tone run gives the IIP3 of the transistor circuit itself, so that the model can be compared with it. It simulates the whole circuit with the three cores extracted (``lna``, ``balun`` and ``bias``, capacitance only) and the output match and the six inductors from their SPICE, as ``signoff/geobal.toml`` does. It is run outside CI, because one run takes close to an hour.
+
+Bench
+-----
+
+``benches/twotone.spice`` drives ``rfin`` from a 50 ohm source with two equal tones at 5.18 and 5.22 GHz and loads ``outp`` and ``outm`` with 50 ohm each. The per-tone EMF amplitude is the parameter ``tone``. Both tones come from one ``am()`` source, as the note on the two-tone source explains. The run settles for 500 ns and then writes a window of exactly 50 ns, linearized at 1 ps, with ``v(emf)``, ``v(outp)`` and ``v(outm)`` only.
+
+The window holds a whole number of periods of both tones and of every intermodulation product (20 MHz bins). The settle is five time constants of the gate of MB2, which follows the rectified signal through ``Cg`` and its 10 kohm (100 ns). A 10 ns settle left a skirt around each tone only 15 dB below IM3 (the note on the two-tone settle), and 500 ns puts the empty bins 72 to 89 dB below it.
+
+``python3 -m measure.twotone`` reads the window and prints the per-tone available input power, the tone gain, IM3 on each side in dBc, IIP3 on each side and the worse of the two. It refuses a window that is not whole and a run whose empty bins are less than 20 dB below IM3.
+
+Levels
+------
+
+============== =================== =====================================
+Per-tone level EMF amplitude       Margin
+============== =================== =====================================
+-40 dBm        6.3246 mV           32 dB below the transistor IIP3
+-31 dBm        17.825 mV           23 dB below it, and a two-tone peak 3 dB under -22 dBm
+============== =================== =====================================
+
+Both levels are at least 20 dB below the transistor IIP3 that the harmonic bench gives (-8.1 dBm at fast_cold to -3.2 dBm at slow_hot), because a two-tone IIP3 taken near the intercept reads low by the compression of the fundamental. Two equal tones peak 6 dB above one tone of the same level, and the balun devices leave the weak-nonlinear range near -22 dBm of a single tone, so the upper level is held 9 dB below that. The lower level is the one that gives the intercept. The upper level checks that IM3 rises 2 dB for each dB of input.
+
+The numerical floor of the run lies far below IM3. The highest bin that no product reaches sits between -139 and -130 dBc in the four runs, against IM3 of -64 to -67 dBc at -40 dBm. The deck therefore keeps the tolerances of the sign-off (``reltol=1e-4``, Gear integration, 1 ps step).
+
+Running it
+----------
+
+``make twotone`` draws the cores, reads the corner of the lowest model IIP3 from ``build/signoff/geobal/spec/values.csv`` (row ``iip3``), and runs both levels at typ and at that corner, three runs side by side. It then writes the comparison table ``doc/twotone_table.rst`` with ``scripts/twotone_table.py``. The values file comes from ``signoff run signoff/geobal.toml``, so you must run the sign-off first. The target stops with a message if the file or its ``iip3`` row is missing.
+
+To run one level by hand, give the corner and the EMF amplitude::
+
+    signoff sim twotone/twotone.toml twotone --corner fast_cold --at tone=6.3246m
+
+Each run has its own folder, so the levels and corners can run side by side. Use ``--out`` to keep them apart. On the 8-core machine, with three runs side by side, one run took 52 to 57 minutes (3094 to 3391 s). A run with a 10 ns settle took 7 min 51 s.
+
+Results
+-------
+
+The figures below were made on 2026-12-23 by ``signoff sim twotone/twotone.toml twotone --corner CORNER --at tone=LEVEL`` at the corner and level of each row, on the three extracted cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Per-tone input (dBm)
+     - Tone gain (dB)
+     - IM3, low side (dBc)
+     - IM3, high side (dBc)
+     - IIP3, low side (dBm)
+     - IIP3, high side (dBm)
+     - IIP3, worse side (dBm)
+   * - typ
+     - -40.0
+     - 17.70
+     - -66.34
+     - -66.61
+     - -6.83
+     - -6.70
+     - -6.83
+   * - typ
+     - -31.0
+     - 17.74
+     - -47.75
+     - -48.86
+     - -7.13
+     - -6.57
+     - -7.13
+   * - fast_cold
+     - -40.0
+     - 20.09
+     - -63.73
+     - -64.11
+     - -8.13
+     - -7.94
+     - -8.13
+   * - fast_cold
+     - -31.0
+     - 20.13
+     - -42.34
+     - -43.83
+     - -9.83
+     - -9.09
+     - -9.83
+
+At -40 dBm the two-tone IIP3 agrees with the harmonic bench at the same corner (-6.60 dBm at typ, -8.10 dBm at fast_cold) within 0.25 dB. The low side is the worse side in every run.
+
+At typ the upper level moves IIP3 by 0.3 dB, and IM3 rises 2.07 and 1.97 dB for each dB of input on the two sides. At fast_cold the upper level reads 1.7 dB lower than the lower one, and IM3 rises 2.38 and 2.25 dB for each dB. Fifth-order products are visible there, at -57.5 dBc at 5.10 GHz and -56.6 dBc at 5.30 GHz against -69 dBc at typ, so -31 dBm per tone already lies outside the weak-nonlinear range at fast_cold. Take the -40 dBm figure as the transistor IIP3 at fast_cold. A model that matches the small-signal cubic term will read higher than the -31 dBm figure there.
+
+Against the model
+-----------------
+
+``make twotone`` writes ``doc/twotone_table.rst``, which sets each of these runs against the model's IIP3 at the same corner from the same values file and gives the difference (model less transistors). The model's two-tone bench is not built yet, so the sign-off's values have no ``iip3`` row, and the table has not been generated. The script was tested on cases only.
+
+Not run
+-------
+
+The two-tone run was not made at slow_hot or slow_cold, nor with mismatch. The corner of the lowest model IIP3 is expected at fast_cold, where the transistor cubic term is largest, and fast_cold was run by hand. If the model's lowest IIP3 lands at another corner, ``make twotone`` runs that corner in its place.
