@@ -65,7 +65,7 @@ The table puts both side by side at every corner. The probe margins come from a 
 
 On the schematic the new figures at each corner agree with the extracted ones within 0.05 percentage points and 0.01 mV, because extraction adds only capacitance. The cascode M2 is not watched by the step, since its drain-source voltage does not move with the supply.
 
-The fitted IIP3 of the transistors (the harmonic deck inside the `model` bench, complex cubic term) lies between -8.10 dBm (fast_cold) and -3.18 dBm (slow_hot) on the extraction. It is a stretch row of the project, because the specification judges IIP3 on the model, whose two-tone IIP3 lies within 0.03 dB of the fit at every corner. The spread of the fit over any three of the five levels is at most 0.44 dB. The model's Sds21 equals that of the transistors because its LNA and balun gains are measured in place. The model, its benches and its limits are described in `doc/model.rst`.
+The fitted IIP3 of the transistors (the harmonic deck inside the `model` bench, complex cubic term) lies between -8.10 dBm (fast_cold) and -3.18 dBm (slow_hot) on the extraction. It is a stretch row of the project, because the specification judges IIP3 on the model, whose two-tone IIP3 lies within 0.03 dB of the fit at every corner. The spread of the fit over any three of the five levels is at most 0.44 dB. A two-tone run on the extracted transistors at -40 dBm per tone gives -6.83 dBm at typ and -8.13 dBm at fast_cold, 0.24 dB and 0.06 dB below the model (`doc/twotone.rst`). The model's Sds21 equals that of the transistors because its LNA and balun gains are measured in place. The model, its benches and its limits are described in `doc/model.rst`.
 
 The datasheet in `doc/datasheet.md` is the user guide to the IP. It gives every row at each corner with its source and its run, and the curves of the same sign-off run: Sds21, Scs21 and S11 at every corner, the noise figure, the balance over the 40 samples, mu at fast_cold, and the model's two-tone against input power. `make datasheet` rebuilds it from `build/signoff/geobal`.
 
@@ -126,6 +126,7 @@ You need ngspice 45, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 
 | `make mismatch300` | runs `sparam` on 300 mismatch samples at slow_cold |
 | `make plots`, `make layout-png` | draw `build/typical.png` from the runs of `make typical`, and the pictures of the cores |
 | `make datasheet` | writes `doc/datasheet.md` and its curves from the sign-off run in `build/signoff/geobal` |
+| `make twotone` | runs a two-tone transient on the extracted circuit at typ and at the corner of the least model IIP3, about an hour a run, and writes `doc/twotone_table.rst` (`doc/twotone.rst`) |
 
 CI runs `.ci/run`, which calls `make test`. Every command below `make test` in the table runs outside CI, and its results are recorded in `doc/`. Run times are recorded in `doc/runtime.rst`, the design review in `doc/design_review.rst`, and each design failure met so far in `doc/notes/`.
 

@@ -102,6 +102,6 @@ The cores of `lna`, `balun` and `bias` are drawn with the kit's PCells, each by 
 - The reference current is an ideal source in every testbench, so its noise and its output resistance are not included.
 - The agreement row of the model cannot show a fault in the circuit, because the LNA and balun gains are measured in place and their product is Sds21 for any circuit. The model's own Sds21 row holds it to the gain limit instead.
 - The Verilog-A model holds no noise. The noise figure comes from `.noise` on the transistors alone.
-- The input intercept of the specification is judged on the model with two tones. On the transistors it is fitted from a single-tone testbench, as a stretch row of the project, and no two-tone run on the transistors is part of the sign-off.
+- The input intercept of the specification is judged on the model with two tones. On the transistors it is fitted from a single-tone testbench, as a stretch row of the project. A two-tone run on the transistors takes about an hour, so it is not part of the sign-off. It was run once at typ and fast_cold at -40 dBm per tone (the project's document Two-tone intercept on the transistors), where the model's IIP3 lies 0.24 dB and 0.06 dB above it.
 - Mismatch is simulated at slow_cold only. The sigma of 40 samples carries about 11 percent of error, and a run of 300 samples is recorded in the project's document Balance over 300 mismatch samples.
 - A gain step for strong signals and the mixer are not part of Geobal yet.
