@@ -75,7 +75,16 @@ Whole runs
    * - ``signoff run signoff/geobal.toml`` on the schematic, before the layouts
      - 3 min 50 s
      - 17 min 14 s
-   * - ``.ci/run`` on a fresh clone with an empty HOME, three cores drawn
+   * - ``.ci/run`` on a fresh clone with an empty HOME, with the model benches and three faults
+     - 3 min 30 s
+     - 16 min 9 s
+   * - ``signoff run --release signoff/geobal.toml``
+     - 3 min 32 s
+     - 16 min 8 s
+   * - ``make twotone``, one extracted two-tone run of 550 ns, three side by side
+     - 52 to 57 min
+     -
+   * - ``.ci/run`` on a fresh clone with an empty HOME, three cores drawn, before the model
      - 3 min 46 s
      - 16 min 13 s
    * - ``.ci/run`` on a fresh clone, before the layouts
