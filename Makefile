@@ -90,7 +90,8 @@ layout-png: layout
 # datasheet from a finished sign-off run, outside CI (DATASHEET_RUN=FOLDER for another run)
 datasheet: model
 	$(PYTHON) scripts/datasheet.py $(or $(DATASHEET_RUN),build/signoff/geobal)
-	$(PYTHON) scripts/model_curves.py $(or $(DATASHEET_RUN),build/signoff/geobal) doc/datasheet_model.png typ worst
+	worst=$$($(PYTHON) scripts/twotone_table.py --worst $(or $(DATASHEET_RUN),build/signoff/geobal)/spec/values.csv) && \
+	$(PYTHON) scripts/model_curves.py $(or $(DATASHEET_RUN),build/signoff/geobal) doc/datasheet_model.png typ $$worst
 
 pending:
 	@echo "== signoff/pending"

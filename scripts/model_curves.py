@@ -1,6 +1,5 @@
 """Gain compression and IM3 of the model against input power, from the model runs of a sign-off run."""
 
-import csv
 import re
 import sys
 from pathlib import Path
@@ -44,24 +43,6 @@ def read_figures(path):
     return figures
 
 
-def worst_corner(run):
-    """The corner of the least model IIP3 in a sign-off run's values.csv."""
-    path = run / "spec" / "values.csv"
-    if not path.is_file():
-        raise MeasureError("missing file %s" % path)
-    found = []
-    with open(path, newline="") as stream:
-        for entry in csv.DictReader(stream):
-            if entry.get("row") == "iip3":
-                try:
-                    found.append((float(entry["value"]), entry["where"]))
-                except (TypeError, ValueError):
-                    raise MeasureError("%s: iip3 at %s is %r, not a number" % (path, entry.get("where"), entry.get("value")))
-    if not found:
-        raise MeasureError("%s holds no iip3 row" % path)
-    return min(found)[1]
-
-
 def sweep(figures, folder):
     """Per-tone output power of a tone and of IM3 at each input level, worse side."""
     card = model.model_card([(name, figures["model_" + name]) for name in PARAMETERS])
@@ -80,14 +61,9 @@ def sweep(figures, folder):
 
 def main(argv):
     if len(argv) < 3:
-        print("usage: model_curves.py RUN_FOLDER OUTPUT.png CORNER... (worst: the corner of least IIP3)", file=sys.stderr)
+        print("usage: model_curves.py RUN_FOLDER OUTPUT.png CORNER...", file=sys.stderr)
         return 2
-    run, output = Path(argv[0]), Path(argv[1])
-    try:
-        corners = [worst_corner(run) if corner == "worst" else corner for corner in argv[2:]]
-    except MeasureError as error:
-        print("model_curves: %s" % error, file=sys.stderr)
-        return 1
+    run, output, corners = Path(argv[0]), Path(argv[1]), argv[2:]
     figure, axes = plt.subplots(2, len(corners), figsize=(6, 4.8), dpi=100, sharex=True, sharey="row",
                                 squeeze=False, gridspec_kw={"height_ratios": [2.2, 1]})
     try:

@@ -63,27 +63,3 @@ def test_sweep_follows_the_cubic(tmp_path):
     intercept = levels + (tones[low] - products[low]) / 2
     assert intercept == pytest.approx(np.full(levels.size, harmonic.intercept_dbm(4.0)), abs=0.05)
 
-
-# Corner of the least IIP3
-@pytest.mark.parametrize("order", [["typ", "fast_cold"], ["fast_cold", "typ"]])
-def test_worst_corner_in_both_orders(tmp_path, order):
-    values = {"typ": -6.59, "fast_cold": -8.07}
-    (tmp_path / "spec").mkdir()
-    lines = ["row,where,value,unit,netlist", "sds21,typ,-30,dB,schematic"]
-    lines += ["iip3,%s,%s,dBm,schematic" % (corner, values[corner]) for corner in order]
-    (tmp_path / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
-    assert model_curves.worst_corner(tmp_path) == "fast_cold"
-
-
-def test_worst_corner_without_the_row_fails(tmp_path):
-    (tmp_path / "spec").mkdir()
-    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nsds21,typ,17,dB,schematic\n")
-    with pytest.raises(MeasureError, match="no iip3 row"):
-        model_curves.worst_corner(tmp_path)
-
-
-def test_worst_corner_of_a_garbled_value_fails(tmp_path):
-    (tmp_path / "spec").mkdir()
-    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\niip3,typ,oops,dBm,schematic\n")
-    with pytest.raises(MeasureError, match="not a number"):
-        model_curves.worst_corner(tmp_path)
