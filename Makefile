@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam noise tran supply bias model_gain model
+BENCHES := sparam noise tran supply bias step model_gain model
 DRAWN := lna balun bias
 
 .PHONY: all typical plots test deps model pytest layout signoff pending crossings mismatch300 compare twotone layout-png datasheet clean
@@ -14,7 +14,7 @@ deps:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
 
 # every bench at the typical corner, on the extracted cores
-typical: layout model
+typical: deps layout model
 	@mkdir -p build
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench at typ"; \

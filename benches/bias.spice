@@ -1,6 +1,11 @@
 Geobal bias lines and branch currents under a 0.1 V supply step
 .include ../cells/geobal.spice
 
+* relax the charge tolerance of the truncation error
+* The non-quasi-static charges of the off cascode fingers otherwise hold the step near 1 ps for
+* about 90 ns after power-up, which made this run 25 times longer with equal figures.
+.options chgtol=1e-12
+
 * power up in 200 ns, settle, then step the supply down by 0.1 V
 vdd vdd 0 pwl(0 0 200n {vdd} 3u {vdd} 3.1u {vdd-0.1})
 iref vdd iref pwl(0 0 200n 50u)
@@ -10,7 +15,11 @@ rsrc emf rfin 50
 rloadp outp 0 50
 rloadm outm 0 50
 
-xdut rfin outp outm iref vdd 0 geobal
+* gain control from the radio, low for high gain
+vlowgain lgdrive 0 dc 0
+rlowgain lgdrive lowgain 1k
+
+xdut rfin outp outm iref lowgain vdd 0 geobal
 
 .control
 * Read the branch currents in the loss resistors of the inductors, which stay schematic,

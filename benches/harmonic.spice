@@ -1,4 +1,4 @@
-Geobal single-tone harmonics at five levels, 5.2 GHz
+Geobal single-tone harmonics at 5.2 GHz, high-gain and low-gain levels
 .include ../cells/geobal.spice
 
 .param amp=6.3246m
@@ -16,19 +16,40 @@ rsrc emf rfin 50
 rloadp outp 0 50
 rloadm outm 0 50
 
-xdut rfin outp outm iref vdd 0 geobal
+* gain control from the radio, low for high gain unless the model bench sets the level
+vlowgain lgdrive 0 dc {lowgain_level}
+rlowgain lgdrive lowgain 1k
+.param lowgain_level=0
+
+xdut rfin outp outm iref lowgain vdd 0 geobal
 
 .control
-save emf outp outm
-* -40 to -28 dBm available in 3 dB steps. Near -22 dBm the swing on vbin reaches the 0.16 V overdrive of MB2 at typ.
-set levels = ( 6.3246m 8.9337m 12.619m 17.825m 25.179m )
+save emf outp outm xdut.vbin
+
+* pick the levels of the mode
+* High gain runs -40 to -28 dBm available in 3 dB steps. Near -22 dBm the swing on vbin reaches
+* the 0.16 V overdrive of MB2 at typ.
+* Low gain runs five levels from -28 to -16 dBm for the fit, where its cubic term is large enough
+* to see, then -10, -6, -3 and 0 dBm only to find where the gain has fallen 1 dB.
+if @vlowgain[dc] > 0
+  set levels = ( 25.179m 35.566m 50.238m 70.963m 100.24m 200m 316.98m 447.74m 632.46m )
+else
+  set levels = ( 6.3246m 8.9337m 12.619m 17.825m 25.179m )
+end
+
+* run each level
+* Set chgtol=1e-12 after every reset, since an option given once ahead of the loop did not
+* survive it. With the default 1e-14 the step fell to about 0.1 ps once the cascode was split,
+* and a level took up to 6 minutes (the note on the harmonic passes and the off cascode fingers).
 let k = 1
 foreach level $levels
   alterparam amp = $level
   reset
+  option chgtol = 1e-12
   tran 1p 4.5n 2n
-  linearize emf outp outm
+  linearize emf outp outm xdut.vbin
   wrdata harmonic_{$&k}.dat v(emf) v(outp) v(outm)
+  wrdata lna_{$&k}.dat v(emf) v(xdut.vbin)
   let k = k + 1
 end
 .endc

@@ -8,6 +8,10 @@ iref vdd iref dc 50u
 * start the operating point with the reference diode on
 * From 0 V a few mismatch samples settle with iref near 1e12 V and every bias line off.
 .nodeset v(iref)=0.5
+* gain control from the radio, low for high gain unless the model bench sets the level
+vlowgain lgdrive 0 dc {lowgain_level}
+rlowgain lgdrive lowgain 1k
+.param lowgain_level=0
 xbias iref vb vbal vdd 0 bias
 
 * source of 1 V EMF and loads
@@ -18,7 +22,7 @@ rloadm outm 0 50
 
 * lna with its inductors, its drain on the balun
 xinput rfin gate src 0 lna_input
-xdut gate src drain vb vdd 0 lna
+xdut gate src drain vb lowgain vdd 0 lna
 xload drain vdd 0 lna_load
 xbalun drain vbin dp dm vbal 0 balun
 xbalunload vbin dp dm outp outm vdd 0 balun_load

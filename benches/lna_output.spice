@@ -8,6 +8,10 @@ iref vdd iref dc 50u
 * start the operating point with the reference diode on
 * From 0 V a few mismatch samples settle with iref near 1e12 V and every bias line off.
 .nodeset v(iref)=0.5
+* gain control from the radio, low for high gain unless the model bench sets the level
+vlowgain lgdrive 0 dc {lowgain_level}
+rlowgain lgdrive lowgain 1k
+.param lowgain_level=0
 xbias iref vb vbal vdd 0 bias
 
 * source off, 50 ohm on the input
@@ -15,7 +19,7 @@ rsrc rfin 0 50
 
 * lna with its input network, its drain on a 1 V probe at the supply
 xinput rfin gate src 0 lna_input
-xdut gate src drain vb vdd 0 lna
+xdut gate src drain vb lowgain vdd 0 lna
 vprobe drain 0 dc {vdd} ac 1
 
 .control

@@ -18,6 +18,13 @@ OSDI = ROOT / "build" / "geobal.osdi"
 TOP_INCLUDE = re.compile(r"(?im)^\.include\s+\S*cells/geobal\.spice\s*$")
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|"
                      r"unable to open|undefined parameter|no such vector|could not find")
+HARMONIC_FIGURES = ("gain0_db", "cubic_mag_per_v2", "cubic_angle_deg", "iip3_dbm", "iip3_compression_dbm",
+                    "compression_db", "hd3_dbc")
+
+# lowgain at the corner's supply on the transistors, and at 1.2 V on the model, whose threshold is 0.6 V
+LOWGAIN_LEVEL = ".param lowgain_level={vdd}"
+MODEL_LOWGAIN_LEVEL = ".param lowgain_level=1.2"
+RUNNING = []
 
 
 def environment():
@@ -57,8 +64,10 @@ def start(folder, name, text):
     (folder / (name + ".sp")).write_text(text)
     log = open(folder / (name + ".log"), "w")
     progress("model: running %s in %s" % (name, folder))
-    return subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=log,
-                            stderr=subprocess.STDOUT), log
+    process = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=log,
+                               stderr=subprocess.STDOUT)
+    RUNNING.append(process)
+    return process, log
 
 
 def finish(folder, name, job):
@@ -72,21 +81,32 @@ def finish(folder, name, job):
         raise MeasureError("ngspice failed on %s: %s; see %s" % (name, line, folder / (name + ".log")))
 
 
+def stop_running():
+    """End the runs still going after a failure, so that none outlives the bench."""
+    for process in RUNNING:
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+
+
 def simulate(folder, name, text):
     finish(folder, name, start(folder, name, text))
 
 
-def blocks(directory, header, netlist):
+def blocks(directory, header, netlist, lowgain):
     """The LNA into the balun, the LNA's drain admittance, then the balun driven through it."""
-    simulate(directory / "lna", "lna", compose("lna.spice", [], header, netlist))
-    lna = model.lna_gain(directory / "lna")
-    simulate(directory / "lna_output", "lna_output", compose("lna_output.spice", [], header, netlist))
-    resistance, capacitance = model.norton(directory / "lna_output")
+    suffix = "_lowgain" if lowgain else ""
+    level = [LOWGAIN_LEVEL] if lowgain else []
+    simulate(directory / ("lna" + suffix), "lna", compose("lna.spice", level, header, netlist))
+    lna = model.lna_gain(directory / ("lna" + suffix))
+    simulate(directory / ("lna_output" + suffix), "lna_output",
+             compose("lna_output.spice", level, header, netlist))
+    resistance, capacitance = model.norton(directory / ("lna_output" + suffix))
     extra = [".param rnorton=%.9g cnorton=%.9g" % (resistance, capacitance)]
-    simulate(directory / "balun", "balun", compose("balun.spice", extra, header, netlist))
-    balun, imbalance, phase_error = model.balun_gain(directory / "balun")
-    progress("model: lna %.3f dB, balun %.3f dB, norton %.4g ohm %.4g F"
-             % (decibels(lna), decibels(balun), resistance, capacitance))
+    simulate(directory / ("balun" + suffix), "balun", compose("balun.spice", extra, header, netlist))
+    balun, imbalance, phase_error = model.balun_gain(directory / ("balun" + suffix))
+    progress("model: %s gain, lna %.3f dB, balun %.3f dB, norton %.4g ohm %.4g F"
+             % ("low" if lowgain else "high", decibels(lna), decibels(balun), resistance, capacitance))
     return lna, balun, imbalance, phase_error
 
 
@@ -94,52 +114,87 @@ def figures_of(directory, measure):
     return {name: value for name, value, _ in measure(str(directory))}
 
 
+def complex_cubic(fitted):
+    return fitted["cubic_mag_per_v2"] * np.exp(1j * np.radians(fitted["cubic_angle_deg"]))
+
+
 def run(mode):
     directory, header, netlist = environment()
 
-    # Start the whole circuit and the harmonic deck beside the block benches
+    # Start the whole circuit and both passes of the harmonic deck beside the block benches
     circuit = start(directory / "sparam", "sparam", compose("sparam.spice", [], header, netlist))
     if mode == "full":
-        levels = start(directory / "harmonic", "harmonic", compose("harmonic.spice", [], header, netlist))
-    lna, balun, imbalance, phase_error = blocks(directory, header, netlist)
+        high_levels = start(directory / "harmonic", "harmonic",
+                            compose("harmonic.spice", [], header, netlist))
+        low_levels = start(directory / "harmonic_lowgain", "harmonic",
+                           compose("harmonic.spice", [LOWGAIN_LEVEL], header, netlist))
+    high = blocks(directory, header, netlist, lowgain=False)
+    low = blocks(directory, header, netlist, lowgain=True)
 
-    # Fit the cubic term on the harmonic levels
-    cubic = 0.0
+    # Fit the cubic term of each mode on its harmonic levels
+    cubic = lowgain_cubic = 0.0
     printed = []
     if mode == "full":
-        finish(directory / "harmonic", "harmonic", levels)
+        finish(directory / "harmonic", "harmonic", high_levels)
         fitted = figures_of(directory / "harmonic", harmonic.measure)
-        cubic = fitted["cubic_mag_per_v2"] * np.exp(1j * np.radians(fitted["cubic_angle_deg"]))
-        for name in ("gain0_db", "cubic_mag_per_v2", "cubic_angle_deg", "iip3_dbm", "iip3_compression_dbm",
-                     "compression_db", "hd3_dbc"):
+        cubic = complex_cubic(fitted)
+        for name in HARMONIC_FIGURES:
             printed.append(("harmonic_" + name, fitted[name]))
         printed.append(("cubic_spread_db", fitted["cubic_spread_db"]))
+        printed.append(("lna_iip3_dbm", harmonic.lna_iip3_dbm(directory / "harmonic", harmonic.LEVELS)))
 
-    # Run the compiled model at small signal
-    values = model.parameters(lna, balun, imbalance, phase_error, model.cubic_parameter(cubic))
-    card = model.model_card(values)
+        finish(directory / "harmonic_lowgain", "harmonic", low_levels)
+        fitted = figures_of(directory / "harmonic_lowgain", harmonic.lowgain_measure)
+        lowgain_cubic = complex_cubic(fitted)
+        for name in HARMONIC_FIGURES:
+            if name != "compression_db":
+                printed.append(("lowgain_harmonic_" + name, fitted[name]))
+        printed += [
+            ("lowgain_cubic_spread_db", fitted["cubic_spread_db"]),
+            ("lowgain_compression_db", fitted["compression_db"]),
+            ("lowgain_limit_dbm", fitted["limit_dbm"]),
+            ("lowgain_lna_iip3_dbm", harmonic.lna_iip3_dbm(directory / "harmonic_lowgain",
+                                                           harmonic.LOWGAIN_LEVELS)),
+        ]
+
+    # Run the compiled model at small signal in both modes
+    values = model.parameters(*high, model.cubic_parameter(cubic))
+    lowgain_values = model.parameters(*low, model.cubic_parameter(lowgain_cubic))
+    card = model.model_card(values + [("lowgain_" + name, value) for name, value in lowgain_values])
     simulate(directory / "model_sparam", "model_sparam", compose("model_sparam.spice", [card]))
     small = model.small_signal(directory / "model_sparam")
+    lowgain_small = model.small_signal(directory / "model_sparam", "sparam_lowgain.dat")
 
     # Compare with the whole circuit's own S-parameters
     finish(directory / "sparam", "sparam", circuit)
-    whole = figures_of(directory / "sparam", sparam.measure)["sds21_db"]
-    block_sum = float(decibels(lna) + decibels(balun))
-    printed += [("model_" + name, value) for name, value in values]
-    printed += [
-        ("sds21_db", small["sds21_db"]),
-        ("imbalance_db", small["imbalance_db"]),
-        ("phase_error_deg", small["phase_error_deg"]),
-        ("block_sum_db", block_sum),
-        ("circuit_sds21_db", whole),
-        ("block_sum_error_db", model.gain_error(block_sum, whole)),
-    ]
+    whole = figures_of(directory / "sparam", sparam.measure)
+    for prefix, parameter_values, signal, gains in (("", values, small, high),
+                                                    ("lowgain_", lowgain_values, lowgain_small, low)):
+        block_sum = float(decibels(gains[0]) + decibels(gains[1]))
+        printed += [(prefix + "model_" + name, value) for name, value in parameter_values]
+        printed += [
+            (prefix + "sds21_db", signal["sds21_db"]),
+            (prefix + "imbalance_db", signal["imbalance_db"]),
+            (prefix + "phase_error_deg", signal["phase_error_deg"]),
+            (prefix + "block_sum_db", block_sum),
+            (prefix + "circuit_sds21_db", whole[prefix + "sds21_db"]),
+            (prefix + "block_sum_error_db", model.gain_error(block_sum, whole[prefix + "sds21_db"])),
+        ]
 
-    # Run the model with two tones
+    # Run the model with two tones in both modes, side by side
     if mode == "full":
-        simulate(directory / "model_twotone", "model_twotone", compose("model_twotone.spice", [card]))
+        high_tones = start(directory / "model_twotone", "model_twotone",
+                           compose("model_twotone.spice", [card]))
+        low_tones = start(directory / "model_twotone_lowgain", "model_twotone",
+                          compose("model_twotone.spice", [card, MODEL_LOWGAIN_LEVEL]))
+        finish(directory / "model_twotone", "model_twotone", high_tones)
+        finish(directory / "model_twotone_lowgain", "model_twotone", low_tones)
         printed += list(figures_of(directory / "model_twotone", twotone.measure).items())
-        printed.append(("gain_error_db", model.gain_error(small["sds21_db"], whole)))
+        printed += [("lowgain_" + name, value) for name, value in
+                    figures_of(directory / "model_twotone_lowgain", twotone.measure).items()]
+        printed.append(("gain_error_db", model.gain_error(small["sds21_db"], whole["sds21_db"])))
+        printed.append(("lowgain_gain_error_db",
+                        model.gain_error(lowgain_small["sds21_db"], whole["lowgain_sds21_db"])))
     return printed
 
 
@@ -155,6 +210,8 @@ def main(argv):
     except MeasureError as error:
         print("model: %s" % " ".join(str(error).split()), file=sys.stderr)
         return 1
+    finally:
+        stop_running()
     for name, value in printed:
         print("%s = %.6g" % (name, value))
     return 0

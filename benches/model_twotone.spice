@@ -11,7 +11,12 @@ rsrc emf rfin 50
 rloadp outp 0 50
 rloadm outm 0 50
 
-ndut rfin outp outm 0 geobal_model
+* gain control, low for high gain unless the model bench sets the level
+vlowgain lgdrive 0 dc {lowgain_level}
+rlowgain lgdrive lowgain 1k
+.param lowgain_level=0
+
+ndut rfin outp outm lowgain 0 geobal_model
 
 .control
 save emf outp outm

@@ -15,11 +15,24 @@ rsrc emf rfin 50 noisy=0
 rloadp outp 0 50 noisy=0
 rloadm outm 0 50 noisy=0
 
-xdut rfin outp outm iref vdd 0 geobal
+* gain control from the radio, low for high gain
+vlowgain lgdrive 0 dc 0
+rlowgain lgdrive lowgain 1k
+
+xdut rfin outp outm iref lowgain vdd 0 geobal
 
 .control
+* high gain
 noise v(outp,outm) vin lin 41 4.2G 6.2G
 setplot noise1
 wrdata noise.dat inoise_spectrum onoise_spectrum
+
+* low gain, lowgain at the supply
+* Each noise run adds a spectrum plot and a total plot, so the second spectrum is noise3.
+let level = @vdd[dc]
+alter vlowgain dc = $&level
+noise v(outp,outm) vin lin 41 4.2G 6.2G
+setplot noise3
+wrdata noise_lowgain.dat inoise_spectrum onoise_spectrum
 .endc
 .end

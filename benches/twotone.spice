@@ -22,7 +22,16 @@ rsrc emf rfin 50
 rloadp outp 0 50
 rloadm outm 0 50
 
-xdut rfin outp outm iref vdd 0 geobal
+* gain control from the radio, low for high gain
+vlowgain lgdrive 0 dc 0
+rlowgain lgdrive lowgain 1k
+
+* relax the charge tolerance of the truncation error
+* With the default 1e-14 C the non-quasi-static charges of the off cascode fingers pull the step
+* far below 1 ps (the note on the time step held down by the off cascode fingers).
+.options chgtol=1e-12
+
+xdut rfin outp outm iref lowgain vdd 0 geobal
 
 .tran 1p {settle+window} {settle}
 

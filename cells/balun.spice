@@ -11,8 +11,8 @@ xcg_1 g2 vss cap_cmim w=57.75u l=57.75u ; two 5 pF plates, since one MIM may cov
 xcg_2 g2 vss cap_cmim w=57.75u l=57.75u ; together 10 pF, leaving 1 % of vbin on the gate of MB2
 
 * gate bias from one line
-xrb1 vbal g1 vss rppd w=0.5u l=19.5u ; 10 kohm
-xrb2 vbal g2 vss rppd w=0.5u l=19.5u ; 10 kohm, equal to xrb1
+xrb1 vbal g1 vss rppd w=0.5u l=11u ; 5.7 kohm, so the gate of MB2 behind Cg wakes within 1 us
+xrb2 vbal g2 vss rppd w=0.5u l=11u ; equal to xrb1
 
 * common-source branch
 * Every finger is its own instance so that it draws its own mismatch, as in the extraction.

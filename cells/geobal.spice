@@ -31,9 +31,9 @@ xwdm dm vss cparasitic c=20f
 .ends balun_load
 
 * The wire loads above model the runs from the drawn cores to the inductors, which lie outside them.
-.subckt geobal rfin outp outm iref vdd vss
+.subckt geobal rfin outp outm iref lowgain vdd vss
 xinput rfin gate src vss lna_input
-xlna gate src drain vb vdd vss lna
+xlna gate src drain vb lowgain vdd vss lna
 xload drain vdd vss lna_load
 xbalun drain vbin dp dm vbal vss balun
 xbalunload vbin dp dm outp outm vdd vss balun_load

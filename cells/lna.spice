@@ -1,6 +1,6 @@
 * Geobal LNA
 
-.subckt lna in src drain vb vdd vss
+.subckt lna in src drain vb lowgain vdd vss
 
 * input coupling and gate bias
 xcin in gate cap_cmim w=44.8u l=44.8u ; 3 pF, its 10 ohm at 5.2 GHz is taken up by Lg
@@ -53,58 +53,109 @@ xm1_38 mid gate src vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
 xm1_39 mid gate src vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
 xm1_40 mid gate src vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
 
-* cascode device
-xm2_1 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 ; 48 fingers keep Vgs low, so M1 has 0.33 V at ss, 1.08 V, -40 C
-xm2_2 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_3 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_4 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_5 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_6 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_7 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_8 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_9 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_10 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_11 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_12 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_13 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_14 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_15 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_16 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_17 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_18 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_19 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_20 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_21 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_22 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_23 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_24 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_25 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_26 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_27 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_28 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_29 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_30 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_31 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_32 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_33 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_34 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_35 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_36 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_37 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_38 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_39 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_40 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_41 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_42 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_43 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_44 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_45 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_46 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_47 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
-xm2_48 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+* cascode, always on
+xm2a_1 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 ; 12 of 48 fingers, the quarter of the signal current that reaches Ld in low gain
+xm2a_2 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2a_3 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2a_4 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2a_5 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2a_6 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2a_7 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2a_8 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2a_9 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2a_10 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2a_11 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2a_12 drain casc mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
 
-* cascode gate
+* cascode to the load in high gain
+xm2s_1 drain casc_hi mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 ; with M2A, 48 fingers keep Vgs low, so M1 has 0.33 V at ss, 1.08 V, -40 C
+xm2s_2 drain casc_hi mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2s_3 drain casc_hi mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2s_4 drain casc_hi mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2s_5 drain casc_hi mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2s_6 drain casc_hi mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2s_7 drain casc_hi mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2s_8 drain casc_hi mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2s_9 drain casc_hi mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2s_10 drain casc_hi mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2s_11 drain casc_hi mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2s_12 drain casc_hi mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2s_13 drain casc_hi mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2s_14 drain casc_hi mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2s_15 drain casc_hi mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2s_16 drain casc_hi mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2s_17 drain casc_hi mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2s_18 drain casc_hi mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2s_19 drain casc_hi mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2s_20 drain casc_hi mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2s_21 drain casc_hi mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2s_22 drain casc_hi mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2s_23 drain casc_hi mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2s_24 drain casc_hi mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2s_25 drain casc_hi mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2s_26 drain casc_hi mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2s_27 drain casc_hi mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2s_28 drain casc_hi mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2s_29 drain casc_hi mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2s_30 drain casc_hi mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2s_31 drain casc_hi mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2s_32 drain casc_hi mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2s_33 drain casc_hi mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2s_34 drain casc_hi mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2s_35 drain casc_hi mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2s_36 drain casc_hi mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+
+* cascode to vdd in low gain
+xm2d_1 vdd casc_lo mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 ; takes three quarters of the signal current past Ld, so the gain steps by 20 log 4
+xm2d_2 vdd casc_lo mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2d_3 vdd casc_lo mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2d_4 vdd casc_lo mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2d_5 vdd casc_lo mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2d_6 vdd casc_lo mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2d_7 vdd casc_lo mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2d_8 vdd casc_lo mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2d_9 vdd casc_lo mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2d_10 vdd casc_lo mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2d_11 vdd casc_lo mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2d_12 vdd casc_lo mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2d_13 vdd casc_lo mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2d_14 vdd casc_lo mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2d_15 vdd casc_lo mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2d_16 vdd casc_lo mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2d_17 vdd casc_lo mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2d_18 vdd casc_lo mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2d_19 vdd casc_lo mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2d_20 vdd casc_lo mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2d_21 vdd casc_lo mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2d_22 vdd casc_lo mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2d_23 vdd casc_lo mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2d_24 vdd casc_lo mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2d_25 vdd casc_lo mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2d_26 vdd casc_lo mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2d_27 vdd casc_lo mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2d_28 vdd casc_lo mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2d_29 vdd casc_lo mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2d_30 vdd casc_lo mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2d_31 vdd casc_lo mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2d_32 vdd casc_lo mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2d_33 vdd casc_lo mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2d_34 vdd casc_lo mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2d_35 vdd casc_lo mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xm2d_36 vdd casc_lo mid vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+
+* cascode gates
 xrc vdd casc vss rppd w=0.5u l=11u ; 5.7 kohm, above 5 kohm at the low resistor corner, carries no DC current
 xcdec casc vss cap_cmim w=44.8u l=44.8u ; 3 pF, 10 ohm at 5.2 GHz
+
+* gain step drivers
+* Two inverters in a chain give casc_hi and casc_lo at vdd or vss, the same gate voltage as casc.
+xmpi lowgain_n lowgain vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; a few hundred ohm against the 1 kohm rppd
+xmni lowgain_n lowgain vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmpb lowgain_b lowgain_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xmnb lowgain_b lowgain_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xrhi lowgain_n casc_hi vss rppd w=0.5u l=1.7u ; 1.0 kohm, with 3 pF a 3 ns line
+xrlo lowgain_b casc_lo vss rppd w=0.5u l=1.7u
+xchi casc_hi vss cap_cmim w=44.8u l=44.8u ; 3 pF, AC ground of M2S, as Cdec is of M2A
+xclo casc_lo vss cap_cmim w=44.8u l=44.8u ; 3 pF, AC ground of M2D
 
 .ends lna

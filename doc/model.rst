@@ -1,7 +1,21 @@
 Behavioural model
 =================
 
-The Verilog-A model in ``model/geobal.va`` stands for the whole circuit in system simulation, and it is the model on which the specification judges IIP3. It has a 50 ohm input, a gain, the split of the two outputs, a phase and a cubic term, and it is filled at each corner from the block benches of that corner. ``make model`` compiles it with OpenVAF into ``build/geobal.osdi``. Load it with ``pre_osdi build/geobal.osdi`` in a ``.control`` block ahead of the netlist, and instantiate it as ``N1 rfin outp outm vss geobal_model`` with a ``.model geobal_model geobal`` card.
+The Verilog-A model in ``model/geobal.va`` stands for the whole circuit in system simulation, and it is the model on which the specification judges IIP3. It has a 50 ohm input, a gain, the split of the two outputs, a phase and a cubic term for each gain mode, and it is filled at each corner from the block benches of that corner. ``make model`` compiles it with OpenVAF into ``build/geobal.osdi``. Load it with ``pre_osdi build/geobal.osdi`` in a ``.control`` block ahead of the netlist, and instantiate it as ``N1 rfin outp outm lowgain vss geobal_model`` with a ``.model geobal_model geobal`` card. Drive ``lowgain`` as you would drive the IP, low for high gain and at 1.2 V for low gain. The input draws no current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Terminal
+     - Function
+   * - ``rfin``
+     - input, 50 ohm to ``vss``
+   * - ``outp``, ``outm``
+     - outputs, each a Norton source with 50 ohm to ``vss``
+   * - ``lowgain``
+     - gain control, low for high gain, high for low gain
+   * - ``vss``
+     - reference
 
 Equations
 ---------
@@ -17,6 +31,15 @@ Each output is a Norton source with 50 ohm, so that it gives v = t E into its 50
    vd/E = Sds21 exp(j phase) / sqrt(2),   v(outm)/E = -(vd/E)/(1 + r),   v(outp)/E = r (vd/E)/(1 + r).
 
 A first-order all-pass (1 - s tau)/(1 + s tau) with tau = 1/(2 pi freq) lags y by exactly 90 degrees at ``freq``. It is written with ``ddt`` on an internal node, since OpenVAF drops the numerator of ``laplace_nd``. Each output takes Re(t) of y and -Im(t) of the all-pass, so any phase comes out with the same bounded time constant. Away from ``freq`` the magnitude of t moves by at most 0.09 dB per 100 MHz, depending on its phase, so the products of the two-tone run at plus and minus 60 MHz stay within 0.05 dB. The model has no noise.
+
+Gain modes
+----------
+
+The model holds two parameter sets, one for each gain mode. The low-gain set has the same names as the high-gain set with the prefix ``lowgain_``. A weight
+
+   w = (1 + tanh((V(lowgain) - lowgain_threshold) / lowgain_width)) / 2
+
+moves the model from one set to the other, with 0.6 V and 0.05 V as defaults, so w is below 1e-10 at 0 V and above 1 - 1e-10 at 1.2 V. The complex gain t of each output and the cubic term c are blended as (1 - w) high + w low. OpenVAF has no events, so a hard switch on ``lowgain`` cannot be written, and a smooth weight keeps the derivatives continuous for the simulator. Between the two levels the model gives a mixture of the two sets, which stands for no state of the circuit. Use it only to let a system simulation pass through the step, and judge each mode with ``lowgain`` at its level.
 
 .. list-table::
    :header-rows: 1
@@ -36,6 +59,12 @@ A first-order all-pass (1 - s tau)/(1 + s tau) with tau = 1/(2 pi freq) lags y b
    * - ``cubic``
      - c in 1/V^2 of EMF amplitude, signed by its real part
      - ``benches/harmonic.spice``, fitted by ``measure/harmonic.py``
+   * - ``lowgain_lna_gain_db`` to ``lowgain_cubic``
+     - the seven figures above in low gain
+     - the same benches with ``lowgain`` at the supply, the balun driven from the low-gain drain admittance
+   * - ``lowgain_threshold``, ``lowgain_width``
+     - 0.6 V and 0.05 V of the weight
+     - fixed
    * - ``freq``, ``r_in``, ``r_out``
      - 5.2 GHz, 50 ohm, 50 ohm
      - fixed
@@ -45,9 +74,29 @@ Benches
 
 Two command benches of ``signoff/geobal.toml`` build the model at each corner with ``python3 -m benches.model``. They read the corner's models and options from ``$SIGNOFF_HEADER`` and the cells, extracted where drawn, from ``$SIGNOFF_NETLIST``, and they take the inductors from the stage subcircuits of ``cells/geobal.spice``, so that the model follows any change of the circuit. Each deck runs in its own folder under the bench's run folder.
 
-``model_gain`` runs the LNA into the balun, the LNA's drain admittance with its input on 50 ohm, and the balun driven from a Norton source of that admittance. It then runs the compiled model at small signal, with no cubic term, as a three-port from 0.1 to 20 GHz. It prints the model's ``sds21_db``, ``imbalance_db`` and ``phase_error_deg``, its parameters as ``model_*``, and the sum of the block gains against the whole circuit's Sds21 from ``benches/sparam.spice`` (``block_sum_error_db``). It takes about 7 s at typ.
+``model_gain`` runs the LNA into the balun, the LNA's drain admittance with its input on 50 ohm, and the balun driven from a Norton source of that admittance, first in high gain and then with ``lowgain`` at the corner's supply. The low-gain balun takes its Norton source from the low-gain drain admittance. It then runs the compiled model at small signal, with no cubic term, as a three-port from 0.1 to 20 GHz in both modes. It prints the model's ``sds21_db``, ``imbalance_db`` and ``phase_error_deg``, its parameters as ``model_*``, and the sum of the block gains against the whole circuit's Sds21 from ``benches/sparam.spice`` (``block_sum_error_db``), and the same figures of low gain with the prefix ``lowgain_`` (``lowgain_sds21_db``, ``lowgain_model_lna_gain_db``, ``lowgain_block_sum_error_db`` and so on). The low-gain comparison reads ``lowgain_sds21_db`` of the whole circuit's own low-gain run. It takes about 6 s at typ.
 
-``model`` runs the same block benches, the whole circuit's S-parameters and the harmonic deck (five levels from -40 to -28 dBm). The fit gives the cubic term and the stretch figures ``harmonic_iip3_dbm`` and ``cubic_spread_db``. The model then runs with two tones of -35 dBm at 5.18 and 5.22 GHz, settled for 10 ns and taken over 50 ns, and ``measure/twotone.py`` gives ``iip3_dbm``, the worse of the two sides. ``gain_error_db`` is abs(model - transistors) of Sds21 at 5.2 GHz. The model takes nothing from the whole-circuit run that it is compared with. The harmonic deck sets the length, about 3.5 min at typ.
+``model`` runs the same block benches, the whole circuit's S-parameters and both passes of the harmonic deck, each pass in its own ngspice run beside the other. The model then runs with two tones of -35 dBm at 5.18 and 5.22 GHz in each mode, settled for 10 ns and taken over 50 ns, and ``measure/twotone.py`` gives ``iip3_dbm`` and ``lowgain_iip3_dbm``, each the worse of the two sides. ``gain_error_db`` and ``lowgain_gain_error_db`` are abs(model - transistors) of Sds21 at 5.2 GHz. The model takes nothing from the whole-circuit run that it is compared with. The harmonic deck sets the length. On the schematic the bench took 6 min 43 s at typ and 7 min 4 s at fast_cold, most of it in the low-gain pass.
+
+The high-gain pass runs five levels from -40 to -28 dBm. The low-gain pass runs five levels from -28 to -16 dBm, where the low-gain cubic term is large enough to fit, and then -10, -6, -3 and 0 dBm, which serve only to find where the gain has fallen 1 dB. Both passes run with ``chgtol=1e-12``, which the note on the harmonic passes and the off cascode fingers explains. Both passes also save ``vbin``, so the deck gives the IIP3 of the LNA alone, with the balun as its load, beside that of the whole circuit. The figures of the transistors are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``harmonic_iip3_dbm``, ``lowgain_harmonic_iip3_dbm``
+     - IIP3 of the complex cubic term fitted to the five levels of the pass
+   * - ``cubic_spread_db``, ``lowgain_cubic_spread_db``
+     - spread of that IIP3 over every three of the five levels
+   * - ``lna_iip3_dbm``, ``lowgain_lna_iip3_dbm``
+     - IIP3 of v(vbin) against the EMF, fitted the same way
+   * - ``lowgain_compression_db``
+     - low-gain gain at -16 dBm less the gain at -28 dBm, signed, negative when the gain falls
+   * - ``lowgain_limit_dbm``
+     - available input power at which the low-gain gain has fallen 1 dB below its gain at -28 dBm, interpolated between levels
+
+The high-gain fit also prints ``harmonic_gain0_db``, ``harmonic_cubic_mag_per_v2``, ``harmonic_cubic_angle_deg``, ``harmonic_iip3_compression_dbm``, ``harmonic_compression_db`` and ``harmonic_hd3_dbc``, and the low-gain fit the same with the prefix ``lowgain_``, apart from its compression. The bench fails if the gain at 0 dBm has not fallen 1 dB, and it fails on any missing, garbled or out-of-order level. Each level runs 4.5 ns from the operating point, so ``lowgain_limit_dbm`` holds the fast compression only, and the slow shift of the bias lines by the rectified signal is not in it (the note on the low-gain limit levels).
 
 The agreement row cannot find a slip in the circuit, because the LNA and balun gains are measured in place and their product is Sds21 for any circuit. The project's row ``model_sds21`` therefore holds the model's own Sds21 to the specification's 9 dB, and the planted model fault (the LNA drain inductor ``Ld`` written ten times too small) fails it at every corner (the note on the model fault).
 
@@ -102,4 +151,39 @@ The model of each corner, from ``signoff run signoff/geobal.toml`` of 2026-12-23
 
 The model's Sds21 equals the transistors' within 5e-8 dB at every corner, and so does the sum of the block gains. That is expected, because the LNA bench holds the balun as its load and ``vbin`` separates the two blocks, so the agreement row shows that the model carries the block figures faithfully rather than that it predicts them. The cubic term has a positive real part at every corner, so the gain rises slightly with level over the fitted range (0.02 to 0.08 dB at -28 dBm). The two-tone IIP3 of the model lies within 0.03 dB of the fit, and its worst corner is fast_cold at -8.07 dBm against the limit of -15 dBm.
 
-The model holds only the weak nonlinearity of the fitted range. It does not show the compression of the balun near -22 dBm, where the swing on ``vbin`` reaches the overdrive of MB2, so it is not valid above about -22 dBm for one tone, or -28 dBm a tone for two equal tones.
+Low gain was run at typ and fast_cold on the schematic with ``signoff sim signoff/geobal.toml model --schematic``, fast_cold being the corner of the least high-gain IIP3. The schematic's high-gain IIP3 there is -3.95 and -5.85 dBm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Low-gain LNA gain
+     - Model and transistor Sds21
+     - Cubic term, angle
+     - Model IIP3
+     - Harmonic fit IIP3, spread
+     - LNA alone, high and low gain
+     - Gain at -16 dBm less -28 dBm
+     - 1 dB fall
+   * - typ
+     - 5.68 dB
+     - 4.446 dB
+     - 0.97 /V2, 157.9 deg
+     - 4.13 dBm
+     - 4.13 dBm, 0.21 dB
+     - -5.20, 3.61 dBm
+     - -0.073 dB
+     - -4.6 dBm
+   * - fast_cold
+     - 5.74 dB
+     - 6.815 dB
+     - 0.86 /V2, -173.7 deg
+     - 4.63 dBm
+     - 4.63 dBm, 0.49 dB
+     - -8.55, 2.92 dBm
+     - -0.070 dB
+     - -5.6 dBm
+
+The balun gain, imbalance and phase error are the same in both modes to the printed digits, because the balun's transfer from ``vbin`` does not depend on the drain admittance that drives it. The low-gain cubic term compresses at both corners, while the high-gain term expands at both. In low gain the LNA alone sets most of the IIP3, and its IIP3 is 9 to 12 dB higher than in high gain. That points to its drain swing, 12 dB smaller in low gain, as the main source of its nonlinearity in high gain.
+
+The model holds only the weak nonlinearity of the fitted range. It does not show the compression of the balun near -22 dBm, where the swing on ``vbin`` reaches the overdrive of MB2, so it is not valid above about -22 dBm for one tone, or -28 dBm a tone for two equal tones. In low gain the fitted range ends at -16 dBm, and the gain of the transistors has fallen 1 dB near -5 dBm (``lowgain_limit_dbm``), which the model does not show.

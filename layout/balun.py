@@ -206,10 +206,10 @@ pcell("cmim", cc_x, cc_y, w="11.05u", l="11.05u")
 box(METAL5, TRUNK["vbin"][0], -3.50, TRUNK["vbin"][1], -0.20)
 
 # place rb1 and rb2 on the gate lines
-RB = 19.5
+RB = 11.0
 rb_y = top_y + 2.00
 for x in (-0.25, 5.15):
-    pcell("rppd", x, rb_y, w="0.5u", l="19.5u", b=0)
+    pcell("rppd", x, rb_y, w="0.5u", l="11u", b=0)
     square(VIA1, x + 0.25, rb_y - 0.28, CUT)
 box(METAL1, -0.23, rb_y + RB + 0.13, 5.63, rb_y + RB + 0.43)
 

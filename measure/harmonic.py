@@ -1,4 +1,4 @@
-# Compression and cubic term from five tone levels
+# Compression and cubic term from single-tone levels
 
 import itertools
 import os
@@ -6,10 +6,14 @@ import os
 import numpy as np
 
 from measure import MeasureError, decibels, main, progress
-from measure.tone import FUNDAMENTAL, gain, load, phasor
+from measure.ngdata import read
+from measure.tone import FUNDAMENTAL, check_window, gain, load, phasor
 
 LEVELS = 5
+LOWGAIN_LEVELS = 9
 SOURCE_OHMS = 50.0
+LIMIT_DROP_DB = 1.0
+LNA_VECTORS = ["v(emf)", "v(xdut.vbin)"]
 
 
 def fit(amplitudes, gains, where):
@@ -40,11 +44,31 @@ def intercept_dbm(cubic_magnitude):
     return 10.0 * np.log10(amplitude_squared / (8.0 * SOURCE_OHMS) / 1e-3)
 
 
-def measure(directory):
-    # Read every level
-    amplitudes = []
-    gains = []
-    for level in range(1, LEVELS + 1):
+def power_dbm(amplitude):
+    """Available power of a 50 ohm source of this EMF amplitude."""
+    return 10.0 * np.log10(np.asarray(amplitude) ** 2 / (8.0 * SOURCE_OHMS) / 1e-3)
+
+
+def check_rising(amplitudes, directory, name):
+    for level in range(1, len(amplitudes)):
+        if amplitudes[level] <= amplitudes[level - 1]:
+            raise MeasureError(
+                "%s: EMF amplitude of %s_%d.dat (%.4g V) is not above that of %s_%d.dat (%.4g V)"
+                % (directory, name, level + 1, amplitudes[level], name, level, amplitudes[level - 1]))
+
+
+def check_count(directory, name, count):
+    """A file beyond the expected levels means the deck and this script disagree."""
+    extra = os.path.join(directory, "%s_%d.dat" % (name, count + 1))
+    if os.path.exists(extra):
+        raise MeasureError("%s: %s is present, but %d levels are expected" % (directory, extra, count))
+
+
+def read_levels(directory, count):
+    """EMF amplitude, complex gain and relative second and third harmonics of each level."""
+    check_count(directory, "harmonic", count)
+    amplitudes, gains, seconds, thirds = [], [], [], []
+    for level in range(1, count + 1):
         path = os.path.join(directory, "harmonic_%d.dat" % level)
         progress("harmonic: reading %s" % path)
         time, emf, differential = load(path)
@@ -52,26 +76,24 @@ def measure(directory):
         gains.append(gain(time, emf, differential, path))
         if abs(gains[-1]) < 1e-15:
             raise MeasureError("%s: no 5.2 GHz tone in the differential output" % path)
+        fundamental = phasor(time, differential, FUNDAMENTAL)
+        seconds.append(phasor(time, differential, 2 * FUNDAMENTAL) / fundamental)
+        thirds.append(phasor(time, differential, 3 * FUNDAMENTAL) / fundamental)
         progress("harmonic: level %d, EMF amplitude %.4g mV" % (level, amplitudes[-1] * 1e3))
+    check_rising(amplitudes, directory, "harmonic")
+    return np.array(amplitudes), np.array(gains), np.array(seconds), np.array(thirds)
 
-    # Check that the levels rise from file 1 to file 5
-    for level in range(1, LEVELS):
-        if amplitudes[level] <= amplitudes[level - 1]:
-            raise MeasureError(
-                "%s: EMF amplitude of harmonic_%d.dat (%.4g V) is not above that of harmonic_%d.dat (%.4g V)"
-                % (directory, level + 1, amplitudes[level], level, amplitudes[level - 1]))
 
-    # Take the harmonics of the top level, which was read last
-    fundamental = phasor(time, differential, FUNDAMENTAL)
-    second = phasor(time, differential, 2 * FUNDAMENTAL) / fundamental
-    third = phasor(time, differential, 3 * FUNDAMENTAL) / fundamental
+def fit_figures(directory, amplitudes, gains, seconds, thirds):
+    """The figures of the fit over the first LEVELS levels, harmonics from the top one."""
+    amplitudes, gains = amplitudes[:LEVELS], gains[:LEVELS]
 
     # Fit all five levels, then every three of them
     gain0, cubic = fit(amplitudes, gains, directory)
     spread = []
     for subset in itertools.combinations(range(LEVELS), 3):
         where = "%s levels %s" % (directory, " ".join(str(index + 1) for index in subset))
-        _, part = fit([amplitudes[index] for index in subset], [gains[index] for index in subset], where)
+        _, part = fit(amplitudes[list(subset)], gains[list(subset)], where)
         spread.append(intercept_dbm(abs(part)))
 
     figures = [
@@ -81,8 +103,8 @@ def measure(directory):
         ("iip3_dbm", float(intercept_dbm(abs(cubic))), "%.4f"),
         ("iip3_compression_dbm", float(intercept_dbm(abs(cubic.real))), "%.4f"),
         ("compression_db", float(decibels(gains[-1] / gains[0])), "%.4f"),
-        ("hd2_dbc", float(decibels(second)), "%.4f"),
-        ("hd3_dbc", float(decibels(third)), "%.4f"),
+        ("hd2_dbc", float(decibels(seconds[LEVELS - 1])), "%.4f"),
+        ("hd3_dbc", float(decibels(thirds[LEVELS - 1])), "%.4f"),
     ]
     for level in range(LEVELS):
         figures.append(("gain_db_%d" % (level + 1), float(decibels(gains[level])), "%.4f"))
@@ -90,6 +112,65 @@ def measure(directory):
         figures.append(("phase_deg_%d" % (level + 1), float(np.degrees(np.angle(gains[level]))), "%.4f"))
     figures.append(("cubic_spread_db", float(max(spread) - min(spread)), "%.4f"))
     return figures
+
+
+def limit_dbm(levels_dbm, gains_db, where, drop_db=LIMIT_DROP_DB):
+    """Input power at which the gain first falls drop_db below that of the lowest level, interpolated."""
+    levels_dbm = np.asarray(levels_dbm, dtype=float)
+    gains_db = np.asarray(gains_db, dtype=float)
+    if levels_dbm.size < 2 or levels_dbm.size != gains_db.size:
+        raise MeasureError("%s: %d levels and %d gains, need two or more of each"
+                           % (where, levels_dbm.size, gains_db.size))
+    if not np.all(np.isfinite(levels_dbm)) or not np.all(np.isfinite(gains_db)):
+        raise MeasureError("%s: a level or a gain is not a number" % where)
+    change = gains_db - gains_db[0]
+    if np.any(np.diff(levels_dbm) <= 0):
+        raise MeasureError("%s: the input levels do not rise" % where)
+    fallen = np.nonzero(change <= -drop_db)[0]
+    if fallen.size == 0:
+        raise MeasureError("%s: the gain at the highest level, %.2f dBm, is only %.3f dB below that at %.2f dBm, "
+                           "not %.1f dB; add a higher level" % (where, levels_dbm[-1], -change[-1],
+                                                                  levels_dbm[0], drop_db))
+    upper = fallen[0]
+    lower = upper - 1
+    share = (-drop_db - change[lower]) / (change[upper] - change[lower])
+    return float(levels_dbm[lower] + share * (levels_dbm[upper] - levels_dbm[lower]))
+
+
+def lna_iip3_dbm(directory, count):
+    """IIP3 of the LNA alone, from v(vbin) against the EMF over the first LEVELS levels."""
+    check_count(directory, "lna", count)
+    amplitudes, gains = [], []
+    for level in range(1, LEVELS + 1):
+        path = os.path.join(directory, "lna_%d.dat" % level)
+        progress("harmonic: reading %s" % path)
+        time, (emf, vbin) = read(path, LNA_VECTORS)
+        check_window(time, path)
+        source = phasor(time, emf, FUNDAMENTAL)
+        if abs(source) < 1e-15:
+            raise MeasureError("%s: no 5.2 GHz tone in v(emf)" % path)
+        amplitudes.append(abs(source))
+        gains.append(phasor(time, vbin, FUNDAMENTAL) / (source / 2.0))
+        if abs(gains[-1]) < 1e-15:
+            raise MeasureError("%s: no 5.2 GHz tone on vbin" % path)
+    check_rising(amplitudes, directory, "lna")
+    _, cubic = fit(amplitudes, gains, directory)
+    return float(intercept_dbm(abs(cubic)))
+
+
+def measure(directory):
+    return fit_figures(directory, *read_levels(directory, LEVELS))
+
+
+def lowgain_measure(directory):
+    """The fit over the first five low-gain levels, and the level at which the gain has fallen 1 dB."""
+    amplitudes, gains, seconds, thirds = read_levels(directory, LOWGAIN_LEVELS)
+    figures = fit_figures(directory, amplitudes, gains, seconds, thirds)
+    levels_dbm = power_dbm(amplitudes)
+    limit = limit_dbm(levels_dbm, decibels(gains), directory)
+    progress("harmonic: gain %.3f dB at %.2f dBm, %.3f dB at %.2f dBm"
+             % (decibels(gains[0]), levels_dbm[0], decibels(gains[-1]), levels_dbm[-1]))
+    return figures + [("limit_dbm", limit, "%.4f")]
 
 
 if __name__ == "__main__":

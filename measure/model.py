@@ -82,9 +82,9 @@ def gain_error(model_db, transistor_db):
     return abs(model_db - transistor_db)
 
 
-def small_signal(directory):
+def small_signal(directory, name="sparam.dat"):
     """Sds21 and the split at 5.2 GHz of a three-port run, which may be unilateral and matched."""
-    path = os.path.join(directory, "sparam.dat")
+    path = os.path.join(directory, name)
     progress("model: reading %s" % path)
     frequency, s = sparam.load(path)
     centre = point(frequency, CENTRE, path, "5.2 GHz")

@@ -21,7 +21,14 @@ def noise_figure(inoise):
 
 
 def measure(directory):
-    path = os.path.join(directory, "noise.dat")
+    """Noise figure of the high-gain run, and of the low-gain run with a prefix."""
+    high = mode_figure(directory, "noise.dat")
+    low = mode_figure(directory, "noise_lowgain.dat")
+    return [("nf_db", high, "%.4f"), ("lowgain_nf_db", low, "%.4f")]
+
+
+def mode_figure(directory, name):
+    path = os.path.join(directory, name)
     progress("noise: reading %s" % path)
     frequency, (inoise, onoise) = read(path, VECTORS)
     centre = point(frequency, CENTRE, path, "5.2 GHz")
@@ -31,7 +38,7 @@ def measure(directory):
         raise MeasureError("%s: negative noise density at 5.2 GHz" % path)
 
     progress("noise: input noise %.4g nV per root Hz at 5.2 GHz" % (inoise[centre] * 1e9))
-    return [("nf_db", float(noise_figure(inoise[centre])), "%.4f")]
+    return float(noise_figure(inoise[centre]))
 
 
 if __name__ == "__main__":

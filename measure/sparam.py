@@ -122,13 +122,26 @@ def figures(frequency, s, path):
     ]
 
 
-def measure(directory):
-    path = os.path.join(directory, "sparam.dat")
+def value_of(figures, name):
+    return next(value for figure, value, _ in figures if figure == name)
+
+
+def mode_figures(directory, name):
+    path = os.path.join(directory, name)
     progress("sparam: reading %s" % path)
     frequency, s = load(path)
     progress("sparam: %d points from %.4g to %.4g GHz" % (frequency.size, frequency[0] / 1e9,
                                                          frequency[-1] / 1e9))
     return figures(frequency, s, path)
+
+
+def measure(directory):
+    """Figures of the high-gain run, the same of the low-gain run with a prefix, and the gain step."""
+    high = mode_figures(directory, "sparam.dat")
+    low = mode_figures(directory, "sparam_lowgain.dat")
+    step = value_of(high, "sds21_db") - value_of(low, "sds21_db")
+    return high + [("lowgain_" + name, value, style) for name, value, style in low] + [
+        ("gain_step_db", step, "%.4f")]
 
 
 if __name__ == "__main__":

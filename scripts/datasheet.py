@@ -26,6 +26,7 @@ from measure import MeasureError, decibels  # noqa: E402
 from measure.ngdata import read, span  # noqa: E402
 from measure.noise import VECTORS as NOISE_VECTORS, noise_figure  # noqa: E402
 from measure.sparam import BAND, CENTRE, balance, input_to_differential, load, mixed_mode, mu  # noqa: E402
+from measure.step import VECTORS as STEP_VECTORS  # noqa: E402
 
 MODEL_BENCHES = ("model", "model_gain")
 HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -40,7 +41,8 @@ COLOURS = {"typ": "tab:green", "slow_hot": "tab:red", "slow_cold": "tab:blue", "
 
 # The model benches also print figures of the transistors, from the harmonic deck and the
 # block benches that they run, and those rows come from the extraction, not the model.
-TRANSISTOR_FIGURES = {"model.harmonic_iip3_dbm", "model.cubic_spread_db", "model_gain.block_sum_error_db"}
+TRANSISTOR_FIGURES = {"model.harmonic_iip3_dbm", "model.cubic_spread_db", "model_gain.block_sum_error_db",
+                      "model.lowgain_compression_db"}
 
 
 class DatasheetError(Exception):
@@ -339,10 +341,16 @@ def guarded(call, *args):
         raise DatasheetError(str(error))
 
 
-def sparam_file(folder, where):
-    path = folder / "spec" / "sparam" / where / "sparam.dat"
+def sparam_file(folder, where, name="sparam.dat"):
+    path = folder / "spec" / "sparam" / where / name
     frequency, s = guarded(load, str(path))
     return frequency, s
+
+
+def step_file(folder, where):
+    path = folder / "spec" / "step" / where / "step.dat"
+    time, (drive, mid, current) = guarded(read, str(path), STEP_VECTORS)
+    return time, drive, mid, current
 
 
 def noise_file(folder, where):
@@ -415,6 +423,55 @@ def plot_noise(folder, corners, path, label):
     axis.set_title("Noise figure, every corner", fontsize=10)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     save(figure, path, label + ", bench noise", label)
+
+
+def plot_modes(folder, corners, path, label):
+    figure, (gain_axis, match_axis) = plt.subplots(1, 2, figsize=(6, 3.6))
+    for corner in corners:
+        colour = COLOURS.get(corner)
+        for name, style in (("sparam.dat", "-"), ("sparam_lowgain.dat", "--")):
+            frequency, s = sparam_file(folder, corner, name)
+            band = span(frequency, *BALANCE_SPAN)
+            ghz = frequency[band] / 1e9
+            gain_axis.plot(ghz, decibels(mixed_mode(frequency, s)[band, 0, 2]), style, color=colour,
+                           linewidth=1, label=corner if style == "-" else None)
+            match_axis.plot(ghz, decibels(s[band, 0, 0]), style, color=colour, linewidth=1)
+
+    # mark the matched band and the limits
+    for axis in (gain_axis, match_axis):
+        axis.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.88")
+        axis.grid(True, alpha=0.3)
+        axis.set_xlabel("frequency (GHz)")
+    match_axis.hlines(-8, BAND[0] / 1e9, BAND[1] / 1e9, color="k", linewidth=1.2)
+    gain_axis.set_ylabel("Sds21 (dB)")
+    match_axis.set_ylabel("S11 (dB)")
+    gain_axis.set_title("Sds21", fontsize=9)
+    match_axis.set_title("S11, with the limit", fontsize=9)
+    gain_axis.legend(fontsize=7, title="solid high gain,\ndashed low gain", title_fontsize=7)
+    figure.suptitle("Both gain modes, every corner", fontsize=10)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    save(figure, path, label + ", bench sparam", label)
+
+
+def plot_step(folder, corners, path, label):
+    figure, (drive_axis, current_axis, mid_axis) = plt.subplots(3, 1, figsize=(6, 5), sharex=True,
+                                                                 height_ratios=(1, 2, 1.4))
+    for corner in corners:
+        time, drive, mid, current = step_file(folder, corner)
+        colour = COLOURS.get(corner)
+        drive_axis.plot(time * 1e9, drive, color=colour, linewidth=1)
+        current_axis.plot(time * 1e9, current * 1e3, color=colour, linewidth=1, label=corner)
+        mid_axis.plot(time * 1e9, mid, color=colour, linewidth=1)
+    drive_axis.set_ylabel("drive (V)", fontsize=8)
+    current_axis.set_ylabel("LNA current (mA)", fontsize=8)
+    mid_axis.set_ylabel("mid (V)", fontsize=8)
+    mid_axis.set_xlabel("time (ns)")
+    for axis in (drive_axis, current_axis, mid_axis):
+        axis.grid(True, alpha=0.3)
+    current_axis.legend(fontsize=7, ncol=2)
+    drive_axis.set_title("Gain step, lowgain up and down through 1 kohm", fontsize=10)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    save(figure, path, label + ", bench step", label)
 
 
 def balance_curves(frequency, s, path):
@@ -507,6 +564,8 @@ def curves(config, folder, output, label):
     plot_noise(folder, corners, output / "datasheet_nf.png", label)
     plot_balance(folder, corner, samples, output / "datasheet_balance.png", label)
     plot_mu(folder, MU_CORNER, limit_of(config, "mu", "min"), output / "datasheet_mu.png", label)
+    plot_modes(folder, corners, output / "datasheet_modes.png", label)
+    plot_step(folder, corners, output / "datasheet_step.png", label)
 
 
 # Datasheet

@@ -13,12 +13,16 @@ from measure import harmonic, noise, sparam, tone
 from wrdata import OMEGA, WINDOW, three_port, write_noise, write_sparam, write_tran
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
-FILES = {sparam: ["sparam.dat"], noise: ["noise.dat"], tone: ["tran.dat"],
+FILES = {sparam: ["sparam.dat", "sparam_lowgain.dat"], noise: ["noise.dat", "noise_lowgain.dat"],
+         tone: ["tran.dat"],
          harmonic: ["harmonic_%d.dat" % level for level in range(1, 6)]}
 FIGURES = {
     sparam: {"sds21_db", "s11_max_db", "imbalance_db", "phase_error_deg", "mu_min", "scs21_max_db",
-             "mu_low", "s11_min_ghz"},
-    noise: {"nf_db"},
+             "mu_low", "s11_min_ghz"}
+    | {"lowgain_" + name for name in ("sds21_db", "s11_max_db", "imbalance_db", "phase_error_deg",
+                                      "mu_min", "scs21_max_db", "mu_low", "s11_min_ghz")}
+    | {"gain_step_db"},
+    noise: {"nf_db", "lowgain_nf_db"},
     tone: {"gain_db", "vd_peak_v", "emf_peak_v"},
     harmonic: {"gain0_db", "cubic_mag_per_v2", "cubic_angle_deg", "iip3_dbm", "iip3_compression_dbm",
                "compression_db", "hd2_dbc", "hd3_dbc", "cubic_spread_db"}
@@ -110,3 +114,14 @@ def test_command_reports_missing_file(tmp_path):
     result = command(sparam, environment_dir=tmp_path)
     assert result.returncode != 0 and result.stdout == ""
     assert "sparam.dat" in error_line(result.stderr)
+
+
+# Either mode's file missing stops the script, the high-gain one too
+@pytest.mark.parametrize("module, name", [(sparam, "sparam.dat"), (sparam, "sparam_lowgain.dat"),
+                                          (noise, "noise.dat"), (noise, "noise_lowgain.dat")])
+def test_either_mode_missing_fails(run, tmp_path, module, name):
+    write_good(module, tmp_path)
+    (tmp_path / name).unlink()
+    status, figures, errors = run(module, tmp_path)
+    assert status != 0 and figures == {}
+    assert "missing file" in error_line(errors) and name in error_line(errors)

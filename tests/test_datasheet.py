@@ -12,7 +12,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import datasheet  # noqa: E402
-from wrdata import FREQUENCY, from_mixed, three_port, write_noise, write_sparam  # noqa: E402
+from wrdata import FREQUENCY, from_mixed, three_port, write, write_noise, write_sparam  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "tests/cases/datasheet_config.toml"
@@ -84,6 +84,16 @@ def write_curves(folder, samples=3):
         directory = folder / "spec" / "noise" / corner
         directory.mkdir(parents=True, exist_ok=True)
         write_noise(str(directory), np.full(NOISE_FREQUENCY.shape, 0.65e-9), NOISE_FREQUENCY)
+
+    # gain step with a 10 ns settling after each edge
+    time = np.linspace(0, 750e-9, 751)
+    drive = np.where((time > 50.5e-9) & (time < 400.5e-9), 1.2, 0.0)
+    current = np.where(time < 50e-9, 3.8e-3, np.where(time < 400e-9, 0.95e-3 + 2.85e-3 * np.exp(-(time - 50e-9) / 10e-9),
+                                                       3.8e-3 - 2.85e-3 * np.exp(-(time - 400e-9) / 10e-9)))
+    for corner in CORNERS:
+        directory = folder / "spec" / "step" / corner
+        directory.mkdir(parents=True, exist_ok=True)
+        write(str(directory / "step.dat"), time, [drive, np.full(time.shape, 0.5), current])
 
 
 def table(folder):
@@ -315,15 +325,16 @@ def test_datasheet_and_curves_are_written(tmp_path):
     assert "| slow_cold | ss | 1.08 V | -40 C | wcs |" in text
     assert "| sds21 | dB | 17.70 | 15.10 | 17.20 | 20.10 |" in text
     assert "{{" not in text
-    for name in ("sparam", "nf", "balance", "mu"):
+    for name in ("sparam", "nf", "balance", "mu", "modes", "step"):
         path = tmp_path / "doc" / ("datasheet_%s.png" % name)
         width, height = png_size(path)
-        assert width <= 600 and height <= 400
+        assert width <= 600 and height <= 500
         assert path.stat().st_size < 40000
 
 
 @pytest.mark.parametrize("broken", ["spec/noise/slow_hot/noise.dat", "spec/sparam/slow_cold_sample_2/sparam.dat",
-                                    "spec/sparam/fast_cold/sparam.dat"])
+                                    "spec/sparam/fast_cold/sparam.dat", "spec/sparam/typ/sparam_lowgain.dat",
+                                    "spec/step/slow_cold/step.dat"])
 def test_missing_data_file_fails(tmp_path, broken):
     folder = write_run(tmp_path, GOOD)
     write_curves(folder)

@@ -5,7 +5,7 @@ import pytest
 
 from conftest import error_line
 from measure import harmonic
-from wrdata import OMEGA, WINDOW, write_tran
+from wrdata import OMEGA, WINDOW, write, write_tran
 
 LEVELS_DBM = np.array([-40.0, -36.0, -32.0, -28.0, -24.0])
 AMPLITUDES = np.sqrt(8 * 50 * 1e-3 * 10 ** (LEVELS_DBM / 10))
@@ -120,3 +120,140 @@ def test_equal_levels_are_singular():
     with pytest.raises(harmonic.MeasureError, match="singular"):
         harmonic.fit([0.01, 0.01, 0.01], [2.0, 2.0, 2.1], "test")
 
+
+
+# Low-gain pass: five fit levels from -28 to -16 dBm, then four more up to 0 dBm
+LOWGAIN_DBM = np.array([-28.0, -25.0, -22.0, -19.0, -16.0, -10.0, -6.0, -3.0, 0.0])
+LOWGAIN_AMPLITUDES = np.sqrt(8 * 50 * 1e-3 * 10 ** (LOWGAIN_DBM / 10))
+
+
+def gain_curve(change_db, gain0=2.0 * np.exp(1j * np.radians(-40))):
+    """A pure fundamental whose gain moves by change_db(available power in dBm)."""
+    def differential(amplitude, time):
+        level = 10 * np.log10(amplitude ** 2 / (8 * 50) / 1e-3)
+        level_gain = gain0 * 10 ** (change_db(level) / 20)
+        return np.real(level_gain / np.sqrt(2) * amplitude * np.exp(1j * (OMEGA * time + 0.3)))
+    return differential
+
+
+def lowgain_figures(tmp_path):
+    return dict((name, value) for name, value, _ in harmonic.lowgain_measure(str(tmp_path)))
+
+
+# Gain that falls 0.01 dB per dB, and 0.2 dB more above -12 dBm, so exactly 1 dB at -8 dBm
+def test_limit_of_a_known_compression(tmp_path):
+    write_levels(tmp_path, gain_curve(lambda level: -0.2 * max(level + 12, 0) - 0.01 * (level + 28)),
+                 amplitudes=LOWGAIN_AMPLITUDES)
+    figures = lowgain_figures(tmp_path)
+    assert figures["limit_dbm"] == pytest.approx(-8.0, abs=1e-3)
+    assert figures["compression_db"] == pytest.approx(-0.12, abs=1e-4)
+    assert figures["gain_db_1"] == pytest.approx(20 * np.log10(2.0), abs=1e-4)
+
+
+# Piecewise straight gain, where the interpolation is exact
+@pytest.mark.parametrize("knee, limit", [(-16.0, -13.5), (-12.0, -9.5)])
+def test_limit_interpolates_between_levels(knee, limit):
+    gains = 10.0 - 0.4 * np.maximum(LOWGAIN_DBM - knee, 0.0)
+    assert harmonic.limit_dbm(LOWGAIN_DBM, gains, "test") == pytest.approx(limit, abs=1e-9)
+
+
+def test_limit_takes_the_first_fall():
+    first = np.array([10.0, 10.0, 10.0, 10.0, 9.5, 8.5, 9.8, 7.0, 6.0])
+    assert harmonic.limit_dbm(LOWGAIN_DBM, first, "test") == pytest.approx(-13.0, abs=1e-9)
+    later = np.array([10.0, 10.0, 10.0, 10.0, 9.5, 9.5, 9.8, 8.2, 6.0])
+    assert harmonic.limit_dbm(LOWGAIN_DBM, later, "test") == pytest.approx(-4.5, abs=1e-9)
+
+
+def test_limit_ignores_a_rise():
+    gains = np.array([10.0, 10.5, 11.2, 11.0, 10.0, 9.2, 8.4, 8.0, 7.0])
+    assert harmonic.limit_dbm(LOWGAIN_DBM, gains, "test") == pytest.approx(-9.0, abs=1e-9)
+
+
+def test_limit_not_reached_fails():
+    gains = 10.0 - 0.1 * np.arange(LOWGAIN_DBM.size)
+    with pytest.raises(harmonic.MeasureError, match="only 0.800 dB below.*add a higher level"):
+        harmonic.limit_dbm(LOWGAIN_DBM, gains, "test")
+
+
+@pytest.mark.parametrize("levels, gains", [(LOWGAIN_DBM[::-1], np.linspace(10, 5, 9)),
+                                           (LOWGAIN_DBM, np.linspace(10, 5, 8)),
+                                           (LOWGAIN_DBM, np.array([10.0, np.nan] + [5.0] * 7))])
+def test_limit_of_bad_levels_fails(levels, gains):
+    with pytest.raises(harmonic.MeasureError):
+        harmonic.limit_dbm(levels, gains, "test")
+
+
+# Sign of the compression from -28 to -16 dBm
+@pytest.mark.parametrize("slope, expected", [(-0.05, -0.6), (0.05, 0.6)])
+def test_compression_keeps_its_sign(tmp_path, slope, expected):
+    write_levels(tmp_path, gain_curve(lambda level: slope * (level + 28) - 2.0 * (level > -15)),
+                 amplitudes=LOWGAIN_AMPLITUDES)
+    figures = lowgain_figures(tmp_path)
+    assert figures["compression_db"] == pytest.approx(expected, abs=1e-3)
+    assert figures["gain_db_5"] - figures["gain_db_1"] == pytest.approx(expected, abs=1e-3)
+
+
+def test_low_gain_pass_short_of_1_db_fails(tmp_path):
+    write_levels(tmp_path, gain_curve(lambda level: -0.02 * (level + 28)), amplitudes=LOWGAIN_AMPLITUDES)
+    with pytest.raises(harmonic.MeasureError, match="highest level, -?0.00 dBm.*add a higher level"):
+        harmonic.lowgain_measure(str(tmp_path))
+
+
+def test_low_gain_pass_missing_its_top_level_fails(tmp_path):
+    write_levels(tmp_path, gain_curve(lambda level: -0.2 * max(level + 12, 0)), amplitudes=LOWGAIN_AMPLITUDES)
+    (tmp_path / "harmonic_9.dat").unlink()
+    with pytest.raises(harmonic.MeasureError, match="missing file.*harmonic_9.dat"):
+        harmonic.lowgain_measure(str(tmp_path))
+
+
+def test_level_beyond_the_deck_fails(run, tmp_path):
+    write_levels(tmp_path, polynomial(1.0, 0.0, -20.0, 2.0), amplitudes=LOWGAIN_AMPLITUDES[:6])
+    status, figures, errors = run(harmonic, tmp_path)
+    assert status != 0 and figures == {}
+    assert "harmonic_6.dat is present" in error_line(errors)
+
+
+# LNA alone, v(vbin) against the EMF
+def write_lna(directory, vbin, amplitudes=AMPLITUDES):
+    for level, amplitude in enumerate(amplitudes, start=1):
+        emf = amplitude * np.cos(OMEGA * WINDOW + 0.3)
+        write(directory / ("lna_%d.dat" % level), WINDOW, [emf, vbin(amplitude, WINDOW)])
+
+
+def test_lna_intercept_of_a_real_cubic(tmp_path):
+    gain = 3.0
+    a3 = -(4 / 3) / (gain ** 2 * 8 * 50 * 1e-3 * 10 ** (-5 / 10))
+    write_lna(tmp_path, polynomial(1.0, 2.0, a3, gain))
+    assert harmonic.lna_iip3_dbm(str(tmp_path), harmonic.LEVELS) == pytest.approx(-5.0, abs=0.2)
+
+
+def test_lna_intercept_of_a_quadrature_cubic(tmp_path):
+    cubic = 0.5 * np.exp(1j * np.radians(-100))
+
+    def vbin(amplitude, time):
+        level_gain = 6.0 * (1 + cubic * amplitude ** 2)
+        return np.real(level_gain / 2 * amplitude * np.exp(1j * (OMEGA * time + 0.3)))
+
+    write_lna(tmp_path, vbin, amplitudes=LOWGAIN_AMPLITUDES)
+    expected = 10 * np.log10(1 / 0.5 / (8 * 50) / 1e-3)
+    assert harmonic.lna_iip3_dbm(str(tmp_path), harmonic.LOWGAIN_LEVELS) == pytest.approx(expected, abs=0.01)
+
+
+def test_lna_missing_level_fails(tmp_path):
+    write_lna(tmp_path, polynomial(1.0, 0.0, -20.0, 2.0))
+    (tmp_path / "lna_4.dat").unlink()
+    with pytest.raises(harmonic.MeasureError, match="missing file.*lna_4.dat"):
+        harmonic.lna_iip3_dbm(str(tmp_path), harmonic.LEVELS)
+
+
+def test_lna_garbled_level_fails(tmp_path):
+    write_lna(tmp_path, polynomial(1.0, 0.0, -20.0, 2.0))
+    write_tran(tmp_path / "lna_2.dat", np.zeros(WINDOW.size), np.zeros(WINDOW.size), np.zeros(WINDOW.size))
+    with pytest.raises(harmonic.MeasureError, match="lna_2.dat line 1: 6 columns, expected 4"):
+        harmonic.lna_iip3_dbm(str(tmp_path), harmonic.LEVELS)
+
+
+def test_lna_levels_out_of_order_fail(tmp_path):
+    write_lna(tmp_path, polynomial(1.0, 0.0, -20.0, 2.0), amplitudes=AMPLITUDES[[1, 0, 2, 3, 4]])
+    with pytest.raises(harmonic.MeasureError, match="lna_2.dat.*not above"):
+        harmonic.lna_iip3_dbm(str(tmp_path), harmonic.LEVELS)

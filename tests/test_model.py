@@ -1,12 +1,14 @@
 # Model parameters, the compiled model and its error
 
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from benches import model as bench
 from measure import MeasureError, harmonic, model, twotone
+from measure.ngdata import read
 from wrdata import FREQUENCY, three_port, write, write_sparam
 
 CENTRE = np.array([5.2e9])
@@ -96,9 +98,28 @@ def test_small_signal_of_an_ideal_split(tmp_path):
     assert figures["phase_error_deg"] == pytest.approx(0.0, abs=1e-9)
 
 
+# Either mode's file of a three-port run
+def test_small_signal_reads_the_named_file(tmp_path):
+    write_sparam(tmp_path, three_port(s21=0.5, s31=-0.5), lowgain=three_port(s21=0.125, s31=-0.125))
+    assert model.small_signal(tmp_path)["sds21_db"] == pytest.approx(20 * np.log10(np.sqrt(0.5)), abs=1e-6)
+    assert model.small_signal(tmp_path, "sparam_lowgain.dat")["sds21_db"] == pytest.approx(
+        20 * np.log10(np.sqrt(0.5) / 4), abs=1e-6)
+
+
+def test_small_signal_without_the_low_gain_file_fails(tmp_path):
+    write_sparam(tmp_path, three_port(s21=0.5, s31=-0.5))
+    (tmp_path / "sparam_lowgain.dat").unlink()
+    with pytest.raises(MeasureError, match="missing file.*sparam_lowgain.dat"):
+        model.small_signal(tmp_path, "sparam_lowgain.dat")
+
+
 # Compiled model on known parameters
 CARD = [("lna_gain_db", 19.5), ("lna_phase_deg", 122.0), ("balun_gain_db", -1.8),
         ("balun_phase_deg", -152.0), ("imbalance_db", 0.4), ("phase_error_deg", -2.5)]
+LOWGAIN_CARD = [("lowgain_lna_gain_db", 7.5), ("lowgain_lna_phase_deg", 140.0), ("lowgain_balun_gain_db", -1.7),
+                ("lowgain_balun_phase_deg", -150.0), ("lowgain_imbalance_db", -0.6),
+                ("lowgain_phase_error_deg", 3.0)]
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 @pytest.fixture
@@ -107,11 +128,18 @@ def compiled():
         pytest.fail("ngspice or %s is missing; run make model first" % bench.OSDI)
 
 
-def simulate(tmp_path, deck, cubic):
-    card = model.model_card(CARD + [("cubic", cubic)])
-    name = deck.split(".")[0]
-    bench.simulate(tmp_path, name, bench.compose(deck, [card]))
+def simulate(tmp_path, deck, cubic, lowgain_cubic=0.0, extra=()):
+    card = model.model_card(CARD + [("cubic", cubic)] + LOWGAIN_CARD + [("lowgain_cubic", lowgain_cubic)])
+    name = Path(deck).name.split(".")[0]
+    bench.simulate(tmp_path, name, bench.compose(deck, [card] + list(extra)))
     return tmp_path
+
+
+def output_gains(gain_db, phase_deg, imbalance_db, phase_error_deg):
+    """v(outp)/E and v(outm)/E of the model's closed form."""
+    differential = 10 ** (gain_db / 20) * np.exp(1j * np.radians(phase_deg)) / np.sqrt(2)
+    ratio = 10 ** (imbalance_db / 20) * np.exp(1j * np.radians(phase_error_deg))
+    return ratio * differential / (1 + ratio), -differential / (1 + ratio)
 
 
 def test_model_gain_and_split(compiled, tmp_path):
@@ -133,3 +161,35 @@ def test_model_intercept_of_a_cubic_at_120_degrees(compiled, tmp_path):
 def test_failed_model_run_fails(compiled, tmp_path):
     with pytest.raises(MeasureError, match="ngspice failed"):
         bench.simulate(tmp_path, "broken", bench.compose("model_sparam.spice", [".model geobal_model nomodel"]))
+
+
+def test_model_low_gain_set(compiled, tmp_path):
+    simulate(tmp_path, "model_sparam.spice", 0.0)
+    high = model.small_signal(tmp_path)
+    low = model.small_signal(tmp_path, "sparam_lowgain.dat")
+    assert high["sds21_db"] == pytest.approx(17.7, abs=1e-3)
+    assert low["sds21_db"] == pytest.approx(5.8, abs=1e-3)
+    assert low["imbalance_db"] == pytest.approx(-0.6, abs=1e-3)
+    assert low["phase_error_deg"] == pytest.approx(3.0, abs=1e-3)
+
+
+# Blend of the two sets: tanh weight of 0.05 V about 0.6 V
+@pytest.mark.parametrize("level, weight", [(1, 0.0), (2, 0.5), (3, 0.5 * (1 + np.tanh(1.0))), (4, 1.0)])
+def test_model_blends_the_output_gains(compiled, tmp_path, level, weight):
+    simulate(tmp_path, str(CASES / "model_blend.spice"), 0.0)
+    frequency, (emf, outp, outm) = read(str(tmp_path / ("blend_%d.dat" % level)),
+                                        ["v(emf)", "v(outp)", "v(outm)"], complex_values=True)
+    high = output_gains(17.7, -30.0, 0.4, -2.5)
+    low = output_gains(5.8, -10.0, -0.6, 3.0)
+    for measured, high_gain, low_gain in zip((outp[0] / emf[0], outm[0] / emf[0]), high, low):
+        assert measured == pytest.approx((1 - weight) * high_gain + weight * low_gain, abs=1e-6)
+
+
+def test_model_intercept_in_low_gain(compiled, tmp_path):
+    high = 2.0 * np.exp(1j * np.radians(120.0))
+    low = 0.25 * np.exp(1j * np.radians(-60.0))
+    run = simulate(tmp_path, "model_twotone.spice", model.cubic_parameter(high), model.cubic_parameter(low),
+                   [bench.MODEL_LOWGAIN_LEVEL])
+    figures = dict((name, value) for name, value, _ in twotone.measure(str(run)))
+    assert figures["iip3_dbm"] == pytest.approx(harmonic.intercept_dbm(0.25), abs=0.05)
+    assert figures["tone_gain_db"] == pytest.approx(5.8, abs=0.05)

@@ -72,6 +72,7 @@ def test_bad_case_stops_noise_script(run, tmp_path, name):
 
 def test_good_case_through_noise_script(run, tmp_path):
     shutil.copy(case("good_noise.dat"), tmp_path / "noise.dat")
+    shutil.copy(case("good_noise.dat"), tmp_path / "noise_lowgain.dat")
     status, figures, errors = run(noise, tmp_path)
     assert status == 0, errors
     expected = 10 * np.log10(1 + 3.1e-10 ** 2 / (4 * 1.380649e-23 * 290 * 50))

@@ -43,3 +43,18 @@ def test_bad_noise_fails(run, tmp_path, frequency, inoise, message):
     status, figures, errors = run(noise, tmp_path)
     assert status != 0 and figures == {}
     assert message in error_line(errors)
+
+
+# Each mode's noise figure from its own run, in both orders
+def test_lowgain_noise_figure_from_its_own_run(run, tmp_path):
+    write_noise(tmp_path, SOURCE, lowgain=2 * SOURCE)
+    status, figures, errors = run(noise, tmp_path)
+    assert status == 0, errors
+    assert figures["nf_db"] == pytest.approx(3.0103, abs=1e-3)
+    assert figures["lowgain_nf_db"] == pytest.approx(6.9897, abs=1e-3)
+
+    write_noise(tmp_path, 2 * SOURCE, lowgain=SOURCE)
+    status, figures, errors = run(noise, tmp_path)
+    assert status == 0, errors
+    assert figures["nf_db"] == pytest.approx(6.9897, abs=1e-3)
+    assert figures["lowgain_nf_db"] == pytest.approx(3.0103, abs=1e-3)

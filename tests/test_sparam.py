@@ -244,3 +244,38 @@ def test_mu_low_is_the_first_point(run, tmp_path, index, low):
     figures = measure(run, tmp_path, s)
     assert figures["mu_low"] == pytest.approx(worst if low else base, rel=1e-5)
     assert figures["mu_min"] == pytest.approx(worst, rel=1e-5)
+
+
+# Gain step: a quarter of the signal in low gain is 20 log 4, and the sign follows the order
+def test_gain_step_of_a_quarter(run, tmp_path):
+    high = three_port(s21=2.0, s31=-2.0, s11=0.1)
+    low = three_port(s21=0.5, s31=-0.5, s11=0.2)
+    write_sparam(tmp_path, high, lowgain=low)
+    status, figures, errors = run(sparam, tmp_path)
+    assert status == 0, errors
+    assert figures["gain_step_db"] == pytest.approx(12.0412, abs=1e-3)
+    assert figures["sds21_db"] == pytest.approx(20 * np.log10(2 * ROOT2), abs=1e-3)
+    assert figures["lowgain_sds21_db"] == pytest.approx(20 * np.log10(0.5 * ROOT2), abs=1e-3)
+
+    # Each mode's S11 comes from its own file
+    assert figures["s11_max_db"] == pytest.approx(-20.0, abs=1e-3)
+    assert figures["lowgain_s11_max_db"] == pytest.approx(-13.9794, abs=1e-3)
+
+    write_sparam(tmp_path, low, lowgain=high)
+    status, swapped, errors = run(sparam, tmp_path)
+    assert status == 0, errors
+    assert swapped["gain_step_db"] == pytest.approx(-12.0412, abs=1e-3)
+    assert swapped["lowgain_s11_max_db"] == pytest.approx(-20.0, abs=1e-3)
+
+
+# Low-gain balance from the low-gain file only
+def test_lowgain_balance_from_its_own_run(run, tmp_path):
+    high = three_port(s21=polar(1 / ROOT2, 0), s31=polar(1 / ROOT2, 180))
+    low = three_port(s21=polar(10 ** (0.5 / 20) / ROOT2, 183), s31=polar(1 / ROOT2, 0))
+    write_sparam(tmp_path, high, lowgain=low)
+    status, figures, errors = run(sparam, tmp_path)
+    assert status == 0, errors
+    assert figures["imbalance_db"] == pytest.approx(0.0, abs=1e-4)
+    assert figures["phase_error_deg"] == pytest.approx(0.0, abs=1e-4)
+    assert figures["lowgain_imbalance_db"] == pytest.approx(0.5, abs=1e-4)
+    assert figures["lowgain_phase_error_deg"] == pytest.approx(3.0, abs=1e-4)

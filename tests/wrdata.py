@@ -47,14 +47,20 @@ def from_mixed(s11, sds21, ssd12, sdd22, scs21=0.0, ssc12=0.0, scc22=0.0, freque
         s23=(scc22 - sdd22) / 2, s32=(scc22 - sdd22) / 2)
 
 
-def write_sparam(directory, s, frequency=FREQUENCY):
-    vectors = [s[:, row, column] + 0j for row, column in SPARAM_ORDER]
-    return write(os.path.join(directory, "sparam.dat"), frequency, vectors)
+def write_sparam(directory, s, frequency=FREQUENCY, lowgain=None):
+    """Write the high-gain run, and the low-gain run (a copy of it unless given)."""
+    for name, matrix in (("sparam.dat", s), ("sparam_lowgain.dat", s if lowgain is None else lowgain)):
+        vectors = [matrix[:, row, column] + 0j for row, column in SPARAM_ORDER]
+        write(os.path.join(directory, name), frequency, vectors)
+    return os.path.join(directory, "sparam.dat")
 
 
-def write_noise(directory, inoise, frequency=np.array([5.2e9])):
+def write_noise(directory, inoise, frequency=np.array([5.2e9]), lowgain=None):
+    """Write the high-gain run, and the low-gain run (the same density unless given)."""
     onoise = np.full(frequency.shape, 1e-8)
-    return write(os.path.join(directory, "noise.dat"), frequency, [np.asarray(inoise, float), onoise])
+    for name, density in (("noise.dat", inoise), ("noise_lowgain.dat", inoise if lowgain is None else lowgain)):
+        write(os.path.join(directory, name), frequency, [np.broadcast_to(np.asarray(density, float), frequency.shape), onoise])
+    return os.path.join(directory, "noise.dat")
 
 
 def tone(amplitude, phase_deg=0.0, frequency=FUNDAMENTAL, time=WINDOW):
