@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by hand calculation against the specification, and again by a second reading of the plan (SR1). The first whole circuit and the plan for its layout and model were then reviewed against run results, the sign-off tool's documentation and the kit's DRC deck (DR14 to DR21), and the model fault once more when it was built (DR22). The table keeps each finding with its failing case, its severity, what was done about it, and the run or test that shows it. Where the covering run belongs to a part that is not built yet, the entry says so, and the part stands in ``signoff/pending``.
+The plan was reviewed before any circuit was drawn, by hand calculation against the specification, and again by a second reading of the plan (SR1). The first whole circuit and the plan for its layout and model were then reviewed against run results, the sign-off tool's documentation and the kit's DRC deck (DR14 to DR21), and the model fault once more when it was built (DR22). The plan for the gain modes and the drawn output coupling was reviewed against the specification, the signed-off circuit files and the kit's corner libraries (DR23 to DR27). The table keeps each finding with its failing case, its severity, what was done about it, and the run or test that shows it. Where the covering run belongs to a part that is not built yet, the entry says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,28 @@ The plan was reviewed before any circuit was drawn, by hand calculation against 
      - moderate
      - The model fault is the LNA drain inductor ``Ld`` written ten times too small in ``cells/geobal.spice``, which stays schematic and which the LNA gain of the model follows. The design is unchanged.
      - ``signoff sim signoff/geobal.toml model_gain --samples 0`` at every corner on copies with each slip (2026-12-23, the note on the model fault), and the faults check of the sign-off run.
+   * - DR23
+     - The plan promised that low gain carries up to -10 dBm. The step acts after M1, whose gate swings about 1.22 E in the matched input loop, so M1 was expected to cut off near -11 dBm. A cubic term fitted far below that cannot show it.
+     - serious
+     - Low gain is held to -16 dBm within 1 dB of its small-signal gain on the transistors, by the row ``compression_lowgain`` from the low-gain pass of the harmonic deck. The pass goes on to 0 dBm only to find where the gain has fallen 1 dB, and that level is stated as the limit of the mode. Stronger signals need attenuation ahead of M1.
+     - ``compression_lowgain`` inside ``model`` at every corner in the sign-off run of 2026-12-23: -0.07 to -0.15 dB (slow_hot). The gain has fallen 1 dB at -6.4 dBm at typ and -8.4 dBm at slow_hot, above the -11 dBm of the estimate (the note on the low-gain limit levels). ``tests/test_harmonic.py`` holds the interpolation of that level to known answers.
+   * - DR24
+     - With ``iref`` stopped, each reference diode drains its line in weak inversion and the mirrors multiply that current, so the supply current is about 9 uA at 1 us and 1 uA only after 12 to 15 us. A standby deck that starts from the operating point in standby reads only leakage and passes.
+     - moderate
+     - The ``standby`` deck will enter standby from the running state and read the current 50 us after ``iref`` stops, and the datasheet will give the tail.
+     - Belongs to the standby mode, which is not built yet. The part stands in ``signoff/pending``.
+   * - DR25
+     - MB2's current is within 1 percent only when its gate is within about 1 mV, about 6.5 time constants of (Rb2 + 0.5 kohm)(Cg + gates), 0.85 us at slow_cold with 10 kohm, which leaves the 1 us wake-up no reserve for extraction.
+     - moderate
+     - ``Rb1`` and ``Rb2`` are 5.7 kohm, the geometry of the cascode gate resistor, in the schematic and in the balun script.
+     - The phase error with no mismatch on the extracted balun alone before and after the change (``signoff sim signoff/balun.toml balun`` and ``signoff run signoff/balun.toml`` of 2026-12-23): 0.23, -1.29, 0.27 and 1.59 deg against 0.27, -1.25, 0.30 and 1.64 deg at typ, slow_hot, slow_cold and fast_cold. The ``wake`` row belongs to the standby mode, which is not built yet (``signoff/pending``).
+   * - DR26
+     - A low-gain IIP3 of -5 dBm had no margin on paper, the LNA's own IIP3 was measured nowhere, and at the high-gain levels the low-gain cubic term moves the gain by about 0.004 dB, inside the scatter of the fit.
+     - moderate
+     - The harmonic deck prints the IIP3 of the LNA alone from ``vbin`` in both modes, its low-gain pass fits from -28 to -16 dBm, and the row ``iip3_lowgain`` asks for at least -8 dBm.
+     - ``iip3_lowgain`` at every corner in the sign-off run of 2026-12-23: 4.35 dBm at typ and 1.36 dBm at slow_hot, with ``lowgain_cubic_spread_db`` at most 0.27 dB. The LNA alone gives -7.18 dBm at typ and -9.90 dBm at fast_cold in high gain, below the whole circuit's -6.06 and -7.79 dBm, so the cubic terms of the two stages partly cancel there.
+   * - DR27
+     - Moving ``Lbp`` and ``Lbm`` out of ``outmatch`` removes the vectors that the ``bias`` bench reads for the MB1 and MB2 currents, and the cell lists name ``outmatch``, so the ``bias_margin`` rows would lose their figures.
+     - moderate
+     - The probes, the cell lists and the model's stage list move in the same change that draws ``outcouple``.
+     - Belongs to the drawn output coupling, which is not built yet. The part stands in ``signoff/pending``.

@@ -92,3 +92,39 @@ Whole runs
      -
 
 DRC of each drawn core runs on one thread in about 5 s, and LVS and extraction take about a second each. The ``model`` bench spends nearly all of its time in the harmonic deck, which it runs beside its short block benches, and the model's own runs take well under a second. The model fault reruns only ``model_gain``, so the faults check of the whole run took 6 s. The plan allows 30 minutes for CI.
+
+Gain step
+---------
+
+The split cascode adds a second analysis to ``sparam`` and ``noise``, the ``step`` transient, the low-gain pass of the harmonic deck, and the low-gain block benches and model runs inside ``model_gain`` and ``model``. Its off fingers first made every transient deck many times longer, until the decks set ``chgtol=1e-12`` (the note on the time step held down by the off cascode fingers). The times below were taken on 2026-12-23, on the 8-core machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall time
+     - CPU time
+   * - ``signoff sim signoff/geobal.toml bias --corner typ --schematic``, default charge tolerance
+     - 10 min 11 s
+     - 10 min 12 s
+   * - The same deck with ``chgtol=1e-12``, run by hand
+     - 26 s
+     -
+   * - ``signoff sim signoff/geobal.toml tran --corner fast_cold``, extracted, with ``chgtol=1e-12``
+     - 44 s
+     - 44 s
+   * - ``signoff sim signoff/geobal.toml step``, one corner, schematic
+     - 52 to 65 s
+     -
+   * - ``signoff sim signoff/geobal.toml model_gain --corner typ --schematic``
+     - 5.9 s
+     -
+   * - ``signoff sim signoff/geobal.toml model --corner typ --schematic``
+     - 6 min 43 s
+     - 9 min 57 s
+   * - ``signoff run signoff/geobal.toml``, three cores extracted, with the gain step, the model benches and three faults
+     - 12 min 17 s
+     - 77 min
+   * - ``signoff run`` of ``signoff/lna.toml``, ``signoff/balun.toml`` and ``signoff/bias.toml``
+     - 10.3 s, 13.8 s and 6.5 s
+     -

@@ -154,6 +154,31 @@ def printed_figures(directory):
     return figures
 
 
+def command_figure(folder, bench, corner, name):
+    """A figure that a command bench printed at one corner, from its command.log."""
+    path = folder / "spec" / bench / corner / "command.log"
+    if not path.is_file():
+        raise DatasheetError("no %s" % path)
+    found = [line for line in path.read_text(errors="replace").splitlines() if line.startswith(name + " = ")]
+    if len(found) != 1:
+        raise DatasheetError("%s prints %s %d times, expected once" % (path, name, len(found)))
+    try:
+        value = float(found[0].split(" = ", 1)[1])
+    except ValueError:
+        raise DatasheetError("%s: garbled figure line %r" % (path, found[0]))
+    if not math.isfinite(value):
+        raise DatasheetError("%s: %s is not finite" % (path, name))
+    return value
+
+
+def lowgain_limit_text(config, folder):
+    """The input level where low gain has fallen 1 dB, at typ and at the corner where it is least."""
+    levels = {corner["name"]: command_figure(folder, "model", corner["name"], "lowgain_limit_dbm")
+              for corner in config["corners"]}
+    least = min(levels, key=levels.get)
+    return "%.1f dBm at typ and %.1f dBm at %s, the least of the corners" % (levels["typ"], levels[least], least)
+
+
 # Rows
 
 def margin(row, value):
@@ -605,6 +630,7 @@ def build(folder, template, output, config_path=None):
         "unmeasured": unmeasured_text(body),
         "corner_figures": corner_figures_table(config, values),
         "corners": corners_table(config),
+        "lowgain_limit": lowgain_limit_text(config, folder),
     }
     text = fill(template.read_text(), fields, template)
 

@@ -85,6 +85,9 @@ def write_curves(folder, samples=3):
         directory.mkdir(parents=True, exist_ok=True)
         write_noise(str(directory), np.full(NOISE_FREQUENCY.shape, 0.65e-9), NOISE_FREQUENCY)
 
+    # model figures of every corner
+    write_limits(folder, [-4.64, -5.2, -4.9, -5.61])
+
     # gain step with a 10 ns settling after each edge
     time = np.linspace(0, 750e-9, 751)
     drive = np.where((time > 50.5e-9) & (time < 400.5e-9), 1.2, 0.0)
@@ -94,6 +97,13 @@ def write_curves(folder, samples=3):
         directory = folder / "spec" / "step" / corner
         directory.mkdir(parents=True, exist_ok=True)
         write(str(directory / "step.dat"), time, [drive, np.full(time.shape, 0.5), current])
+
+
+def write_limits(folder, levels, name="lowgain_limit_dbm"):
+    for corner, level in zip(CORNERS, levels):
+        directory = folder / "spec" / "model" / corner
+        directory.mkdir(parents=True, exist_ok=True)
+        (directory / "command.log").write_text("model: running harmonic\niip3_dbm = -5.1\n%s = %s\n" % (name, level))
 
 
 def table(folder):
@@ -374,3 +384,36 @@ def test_unknown_placeholder_fails(tmp_path):
 ])
 def test_small_values_stay_visible(unit, value, text):
     assert datasheet.number({"unit": unit}, value) == text
+
+
+# Low-gain limit, least over the corners in both orders
+@pytest.mark.parametrize("levels, text", [
+    ([-4.64, -5.2, -4.9, -5.61], "-4.6 dBm at typ and -5.6 dBm at fast_cold"),
+    ([-4.64, -5.61, -4.9, -5.2], "-4.6 dBm at typ and -5.6 dBm at slow_hot"),
+    ([-5.61, -4.64, -4.9, -5.2], "-5.6 dBm at typ and -5.6 dBm at typ"),
+])
+def test_lowgain_limit_is_least_corner(tmp_path, levels, text):
+    print("datasheet test: low-gain limit, least of %s" % levels)
+    folder = write_run(tmp_path, GOOD)
+    write_curves(folder)
+    write_limits(folder, levels)
+    assert "Low gain holds 1 dB up to %s, the least of the corners." % text in generate(folder, tmp_path / "doc")
+
+
+@pytest.mark.parametrize("fault, message", [
+    ("missing", "no "), ("twice", "2 times"), ("garbled", "garbled"), ("absent", "0 times")])
+def test_lowgain_limit_bad_log_fails(tmp_path, fault, message):
+    folder = write_run(tmp_path, GOOD)
+    write_curves(folder)
+    log = folder / "spec" / "model" / "slow_cold" / "command.log"
+    if fault == "missing":
+        log.unlink()
+    elif fault == "twice":
+        log.write_text("lowgain_limit_dbm = -4.9\nlowgain_limit_dbm = -5.0\n")
+    elif fault == "garbled":
+        log.write_text("lowgain_limit_dbm = -4.9x\n")
+    else:
+        log.write_text("iip3_dbm = -5.1\n")
+    with pytest.raises(SystemExit) as stop:
+        generate(folder, tmp_path / "doc")
+    assert message in str(stop.value) and "slow_cold" in str(stop.value)

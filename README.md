@@ -4,37 +4,65 @@ Geobal is a 5.2 GHz low-noise amplifier with an integrated active balun, for the
 
 A cascode common-source LNA with inductive source degeneration is matched to 50 ohm at its input. Its output drives a common-source/common-gate active balun. The common-gate device MB2 takes the signal on its source, and the common-source device MB1 takes it on its gate, so the two drain currents are in antiphase. Their balance rests on equal branch transconductances, a solid AC ground on the gate of MB2, and one bias line for both gates. Each drain has an L-section into its 50 ohm load. A current-mirror bias network is fed by a 50 uA reference from the bench.
 
+The cascode of the LNA is split in three groups, so that a `lowgain` input can send three quarters of the signal current into `vdd` and step the gain down by 12 dB for strong signals. The input match, the LNA current and the balun are the same in both gain modes.
+
 ```
-                 Lg                                         Lbp, Cbop
-   rfin o-----/\/\/----+--------+      Cc   vbin    +--- MB1 (CS) ---- outmatch ----o outp
-                       |  lna   |------||----+------|
-                  Ls --| M1, M2 |            |      +--- MB2 (CG) ---- outmatch ----o outm
-                  Ld --|        |           Lt               Cg                Lbm, Cbom
-                       +--------+            |
-                           ^ vb             vss             ^ vbal
-                           |                                |
-   iref o--------------- bias ------------------------------+
+                 Lg                                               Lbp, Cbop
+   rfin o-----/\/\/----+--------------+      Cc   vbin    +--- MB1 (CS) ---- outmatch ----o outp
+                       |     lna      |------||----+------|
+                  Ls --| M1           |            |      +--- MB2 (CG) ---- outmatch ----o outm
+                  Ld --| M2A  -> Ld   |           Lt               Cg                Lbm, Cbom
+                       | M2S  -> Ld   |            |
+                  vdd--| M2D  -> vdd  |           vss             ^ vbal
+                       +--------------+                           |
+                         ^ vb   ^ casc_hi, casc_lo                |
+                         |      |                                 |
+   lowgain o-------------|-- two inverters                        |
+   iref o--------------- bias ------------------------------------+
 ```
+
+## Modes
+
+| Mode | `lowgain` | `iref` | Cascode groups conducting | Gain |
+|---|---|---|---|---|
+| high gain | low | 50 uA | M2A and M2S into `Ld` (48 fingers) | every row of the specification |
+| low gain | high | 50 uA | M2A into `Ld`, M2D into `vdd` (12 and 36 fingers) | about 12 dB less |
+
+The cascode M2 has 84 fingers in three groups on the node `mid` above M1. M2A (12 fingers, gate on `casc`) always feeds `Ld`. M2S (36 fingers, gate on `casc_hi`) feeds `Ld` in high gain, and M2D (36 fingers, gate on `casc_lo`) feeds `vdd` in low gain. In either mode 48 fingers conduct at the same gate voltage, so M1, its current and the input match do not move, and the signal current divides by width, a quarter into `Ld` in low gain. Two CMOS inverters inside `lna` drive `casc_hi` and `casc_lo` from `lowgain`, each through a 1 kohm rppd into its own 3 pF MIM, which holds the line at AC ground. `lowgain` is a 1.2 V CMOS input that draws no static current. The IP holds no clock and no logic, because the decision to step the gain belongs to the automatic gain control of the radio.
+
+Standby, with `iref` stopped, is planned and not built yet (`signoff/pending`).
+
 
 ## Results
 
-Every figure below comes from `signoff run signoff/geobal.toml` of 2026-12-23, with the cores of `lna`, `balun` and `bias` drawn and extracted (capacitance only) and the output match and the six inductors (lumped Q = 10 models) from their SPICE. The IIP3 and the agreement come from the Verilog-A model, which the `model` bench fills at each corner from the block benches on the same extraction. The run ends in SIGNOFF PASS.
+Every figure below comes from `signoff run signoff/geobal.toml` of 2026-12-23, with the cores of `lna`, `balun` and `bias` drawn and extracted (capacitance only), the split cascode and its drivers among them, and the output match and the six inductors (lumped Q = 10 models) from their SPICE. The IIP3 and the agreement come from the Verilog-A model, which the `model` bench fills at each corner and in each gain mode from the block benches on the same extraction. The run ends in SIGNOFF PASS in 12 min 17 s, and its three planted faults are caught at every corner.
 
-The release run, `signoff run --release` on `signoff/geobal.toml`, `signoff/lna.toml`, `signoff/balun.toml` and `signoff/bias.toml` (2026-12-23), ended in SIGNOFF PASS on each, with no open item and no row out of reach. What stays in `signoff/pending` are the project's own rows, which no check reads: the findings kept open from the layout and the sign-off's labels.
+The specification judges high gain. The low-gain column gives the same figure with `lowgain` high, at its own worst corner, from the same run. The low-gain limits are the project's own rows (the architecture's mode rows), and where the low-gain column has none the figure is printed only.
 
-| Figure | Limit | typ | Worst | Where | Netlist |
+| Figure | Limit | typ | Worst | Where | Low gain, typ | Low gain, worst (limit) | Netlist |
+|---|---|---|---|---|---|---|---|
+| Sds21 at 5.2 GHz | at least 9 dB | 17.45 dB | 14.83 dB | slow_hot | 4.77 dB | 2.34 dB at slow_hot | extracted cores |
+| Noise figure at 5.2 GHz | at most 5.0 dB | 1.91 dB | 2.45 dB | slow_hot | 6.39 dB | 7.70 dB at slow_hot (12 dB) | extracted cores |
+| S11, 5.15 to 5.35 GHz | at most -8 dB | -17.2 dB | -15.1 dB | slow_hot | -16.7 dB | -16.0 dB at slow_hot (-8 dB) | extracted cores |
+| Imbalance, 3 sigma of 40 samples | within 1.0 dB | | -0.15 to 0.32 dB | slow_cold | | -0.15 to 0.32 dB (1.0 dB) | extracted cores |
+| Phase error, 3 sigma of 40 samples | within 6 deg | | -0.03 to 0.60 deg | slow_cold | | -0.03 to 0.60 deg (6 deg) | extracted cores |
+| Mu, 0.1 to 20 GHz | above 1 | 1.0514 | 1.0464 | slow_hot | 1.0514 | 1.0464 at slow_hot (1) | extracted cores |
+| Scs21, 0.1 to 20 GHz | below 0 dB | -11.9 dB | -11.0 dB | fast_cold | -24.4 dB | -23.7 dB at fast_cold (0 dB) | extracted cores |
+| Supply current, `iref` included | at most 11 mA | 6.08 mA | | typ only | | | extracted cores |
+| Transient gain of a -40 dBm tone | at least 9 dB | 17.45 dB | 14.83 dB | slow_hot | | | extracted cores |
+| IIP3 | at least -15 dBm, model | -6.06 dBm | -7.79 dBm | fast_cold | 4.35 dBm | 1.36 dBm at slow_hot (-8 dBm) | model |
+| Model against transistors | at most 0.5 dB | 8e-8 dB | 9e-8 dB | fast_cold | 2.4e-7 dB | 4.1e-7 dB at fast_cold (0.5 dB) | model and extracted cores |
+
+The rows of the gain step itself, from the same run:
+
+| Row | Limit | typ | Worst | Where | Netlist |
 |---|---|---|---|---|---|
-| Sds21 at 5.2 GHz | at least 9 dB | 17.71 dB | 15.14 dB | slow_hot | extracted cores |
-| Noise figure at 5.2 GHz | at most 5.0 dB | 1.85 dB | 2.36 dB | slow_hot | extracted cores |
-| S11, 5.15 to 5.35 GHz | at most -8 dB | -16.3 dB | -14.2 dB | slow_hot | extracted cores |
-| Imbalance, 3 sigma of 40 samples | within 1.0 dB | | -0.10 to 0.34 dB | slow_cold | extracted cores |
-| Phase error, 3 sigma of 40 samples | within 6 deg | | 0.01 to 0.54 deg | slow_cold | extracted cores |
-| Mu, 0.1 to 20 GHz | above 1 | 1.0514 | 1.0464 | slow_hot | extracted cores |
-| Scs21, 0.1 to 20 GHz | below 0 dB | -11.6 dB | -10.7 dB | fast_cold | extracted cores |
-| Supply current, `iref` included | at most 11 mA | 6.08 mA | | typ only | extracted cores |
-| Transient gain of a -40 dBm tone | at least 9 dB | 17.71 dB | 15.14 dB | slow_hot | extracted cores |
-| IIP3 | at least -15 dBm, model | -6.59 dBm | -8.07 dBm | fast_cold | model |
-| Model against transistors | at most 0.5 dB | 2e-8 dB | 4e-8 dB | slow_hot | model and extracted cores |
+| `gain_step`, high-gain less low-gain Sds21 | 10 to 14 dB | 12.68 dB | 12.43 to 12.89 dB | slow_cold, fast_cold | extracted cores |
+| `compression_lowgain`, gain at -16 dBm less gain at -28 dBm | within 1 dB | -0.07 dB | -0.15 dB | slow_hot | extracted cores |
+| `step_settle`, LNA current within 2 % after `lowgain` switches | at most 100 ns | 48.4 ns | 71.7 ns | slow_hot | extracted cores |
+| Input where the low-gain gain has fallen 1 dB (printed) | | -6.4 dBm | -8.4 dBm | slow_hot | extracted cores |
+
+The release run, `signoff run --release` on `signoff/geobal.toml`, `signoff/lna.toml`, `signoff/balun.toml` and `signoff/bias.toml` of 2026-12-23, was made before the gain step and ended in SIGNOFF PASS on each. What stays in `signoff/pending` are the parts of the architecture not built yet (standby and the drawn output coupling) and the findings kept open from the layout and the sign-off's labels. No release is cut while a part stands there.
 
 The bias network is fed from `iref` and holds no self-biased loop, so it needs no start-up circuit. The `supply` and `bias` benches start from power-up with the supply and the reference ramping together, and the benches that start from the operating point set a node guess on `iref` (the note on the reference operating point). The transient gain is within 0.01 dB of Sds21 at every corner, as it must be, since both are referred to the available power of the source. Mu is least at 0.1 GHz, where a 2 kohm bleed resistor on each output gives the output port its loss.
 
@@ -42,14 +70,16 @@ The extraction is faster than the schematic. Its fingers carry the kit's `pre_la
 
 ### Balance and bias with no mismatch
 
-The balance of the balun with no mismatch, from the `sparam` runs of the same sign-off run, is:
+The balance of the balun with no mismatch, from the `sparam` runs of the same sign-off run, is the same in both gain modes to every printed digit, because the split of `outp` against `outm` is a ratio of two transfers from the one node `vbin`:
 
 | Corner | Imbalance | Phase error |
 |---|---|---|
-| typ | -0.046 dB | 0.23 deg |
-| slow_hot | -0.061 dB | -1.29 deg |
-| slow_cold | 0.105 dB | 0.27 deg |
-| fast_cold | -0.021 dB | 1.59 deg |
+| typ | -0.046 dB | 0.27 deg |
+| slow_hot | -0.060 dB | -1.25 deg |
+| slow_cold | 0.106 dB | 0.30 deg |
+| fast_cold | -0.021 dB | 1.64 deg |
+
+`Rb1` and `Rb2` went from 10 kohm to 5.7 kohm, so that the gate of MB2 behind `Cg` can wake within 1 us. On the balun alone (`signoff sim signoff/balun.toml balun`, extracted, 2026-12-23) the phase error with no mismatch moved from 0.23, -1.29, 0.27 and 1.59 deg to 0.27, -1.25, 0.30 and 1.64 deg at typ, slow_hot, slow_cold and fast_cold.
 
 Every current source keeps at least 0.1 V over its saturation voltage. Extraction renames the devices inside a drawn core, so the `bias` bench no longer reads them. It steps the supply down by 0.1 V after power-up and reads how far `vb`, `vbal` and the LNA current move, and the least drain-source voltage of MB1 and MB2 from the nets. Each bound is the move that a source within 0.1 V of saturation shows at the corner where that move is least, found on the schematic in a sweep of the supply against the device probes of the earlier bench (the note on the bias step).
 
@@ -65,21 +95,21 @@ The table puts both side by side at every corner. The probe margins come from a 
 
 On the schematic the new figures at each corner agree with the extracted ones within 0.05 percentage points and 0.01 mV, because extraction adds only capacitance. The cascode M2 is not watched by the step, since its drain-source voltage does not move with the supply.
 
-The fitted IIP3 of the transistors (the harmonic deck inside the `model` bench, complex cubic term) lies between -8.10 dBm (fast_cold) and -3.18 dBm (slow_hot) on the extraction. It is a stretch row of the project, because the specification judges IIP3 on the model, whose two-tone IIP3 lies within 0.03 dB of the fit at every corner. The spread of the fit over any three of the five levels is at most 0.44 dB. A two-tone run on the extracted transistors at -40 dBm per tone gives -6.83 dBm at typ and -8.13 dBm at fast_cold, 0.24 dB and 0.06 dB below the model (`doc/twotone.rst`). The model's Sds21 equals that of the transistors because its LNA and balun gains are measured in place. The model, its benches and its limits are described in `doc/model.rst`.
+The fitted IIP3 of the transistors (the harmonic deck inside the `model` bench, complex cubic term) lies between -7.81 dBm (fast_cold) and -2.29 dBm (slow_hot) on the extraction. It is a stretch row of the project, because the specification judges IIP3 on the model, whose two-tone IIP3 lies within 0.03 dB of the fit at every corner. The spread of the fit over any three of the five levels is at most 0.70 dB (fast_cold). The harmonic deck now sets a looser charge tolerance, which moved the fitted IIP3 by up to 0.05 dB on the schematic (the note on the harmonic passes and the off cascode fingers). A two-tone run on the extracted transistors at -40 dBm per tone, made before the cascode was split, gave -6.83 dBm at typ and -8.13 dBm at fast_cold, 0.24 dB and 0.06 dB below the model of that circuit (`doc/twotone.rst`). It was not run again after the split. The model's Sds21 equals that of the transistors because its LNA and balun gains are measured in place. The model, its benches and its limits are described in `doc/model.rst`.
 
-The datasheet in `doc/datasheet.md` is the user guide to the IP. It gives every row at each corner with its source and its run, and the curves of the same sign-off run: Sds21, Scs21 and S11 at every corner, the noise figure, the balance over the 40 samples, mu at fast_cold, and the model's two-tone against input power. `make datasheet` rebuilds it from `build/signoff/geobal`.
+The datasheet in `doc/datasheet.md` is the user guide to the IP. It gives every row at each corner with its source and its run, and the curves of the same sign-off run: Sds21, Scs21 and S11 at every corner, the noise figure, the balance over the 40 samples, mu at fast_cold, Sds21 and S11 in both gain modes, the gain-step transient, and the model's two-tone against input power. `make datasheet` rebuilds it from `build/signoff/geobal`.
 
 ## Drawn cores
 
-The cores of `lna`, `balun` and `bias` are drawn by one klayout.db script each in `layout/`, which places the kit's PCells, wires them and labels the ports. `make layout` writes `build/gds/CELL.gds`. Each core has a sign-off configuration of its own (`signoff/lna.toml`, `signoff/balun.toml`, `signoff/bias.toml`) with DRC, LVS, extraction and one row on the block alone. All three passed with SIGNOFF PASS on 2026-12-23.
+The cores of `lna`, `balun` and `bias` are drawn by one klayout.db script each in `layout/`, which places the kit's PCells, wires them and labels the ports. `make layout` writes `build/gds/CELL.gds`. Each core has a sign-off configuration of its own (`signoff/lna.toml`, `signoff/balun.toml`, `signoff/bias.toml`) with DRC, LVS, extraction and one row on the block alone. All three passed with SIGNOFF PASS on 2026-12-23, with the gain step drawn.
 
 | Core | Size | Row on the block alone | On the extraction, over the corners |
 |---|---|---|---|
-| `lna` | 131.0 x 46.0 um | S11 of the LNA with Lg, Ls and Ld, its drain on the balun, at most -8 dB | -18.2 to -14.7 dB (slow_hot) |
-| `balun` | 119.3 x 141.3 um | phase error with no mismatch, `vbin` driven through the LNA's output network, within 6 deg | -1.29 to 1.59 deg (fast_cold) |
+| `lna` | 131.0 x 94.4 um | S11 of the LNA with Lg, Ls and Ld, its drain on the balun, at most -8 dB, in each gain mode | high gain -18.8 to -15.6 dB (slow_hot), low gain -17.9 to -16.0 dB (slow_hot) |
+| `balun` | 119.3 x 132.8 um | phase error with no mismatch, `vbin` driven through the LNA's output network, within 6 deg | -1.25 to 1.64 deg (fast_cold) |
 | `bias` | 46.8 x 46.2 um | supply current 0.38 to 0.47 mA, `vb` 0.588 to 0.810 V, `vbal` 0.433 to 0.624 V | 0.390 to 0.459 mA, `vb` 0.654 to 0.736 V, `vbal` 0.481 to 0.567 V |
 
-M1 and M2 are one rfnmos column each on Metal3 buses, with `Cex` over the source bus and a short Metal5 and TopMetal1 ground for `Ls` and the cascode decoupling. MB1 and MB2 are one column of 32 single-finger cells, dummy, A, ABBA seven times, A, dummy, with equal drain trunks on Metal4 and Metal5 shielded by `vss`, and the two 5 pF plates of `Cg` beside the column. The PMOS mirror of the bias block is one interdigitated row of 8 um fingers around a common centre, the NMOS mirror is ABBA, and the balun reference diode of four MB1 fingers sits beside the `vbal` line. The pictures are drawn by `make layout-png` (`scripts/layout_png.py`).
+M1 is one rfnmos column, and the three cascode groups M2A, M2S and M2D are three rfnmos devices stacked in a second column on one Metal3 `mid` spine, with `Cex` over the source bus and a short Metal5 and TopMetal1 ground for `Ls` and the cascode decoupling. The gate buses of M2A and M2S run on the right of the column, that of M2D on the left above M1, and the drains of M2D rise to the `vdd` line. The two inverters and their 1 kohm rppd sit at the top of the tie ring, and the 3 pF plates of `casc_hi` and `casc_lo` above `Cdec` and `Cin`. MB1 and MB2 are one column of 32 single-finger cells, dummy, A, ABBA seven times, A, dummy, with equal drain trunks on Metal4 and Metal5 shielded by `vss`, and the two 5 pF plates of `Cg` beside the column. The PMOS mirror of the bias block is one interdigitated row of 8 um fingers around a common centre, the NMOS mirror is ABBA, and the balun reference diode of four MB1 fingers sits beside the `vbal` line. The pictures are drawn by `make layout-png` (`scripts/layout_png.py`).
 
 ![lna core](doc/layout_lna.png)
 
@@ -95,6 +125,7 @@ M1 and M2 are one rfnmos column each on Metal3 buses, with `Cex` over the source
 | `outp` | output | in-phase output (common-source branch), into 50 ohm, AC coupled |
 | `outm` | output | antiphase output (common-gate branch), into 50 ohm, AC coupled |
 | `iref` | input | 50 uA reference current, sunk by the IP |
+| `lowgain` | input | 1.2 V CMOS, high for the low-gain mode |
 | `vdd` | supply | 1.2 V, 1.08 V to 1.32 V |
 | `vss` | ground | one ground for every block |
 
@@ -102,12 +133,12 @@ M1 and M2 are one rfnmos column each on Metal3 buses, with `Cex` over the source
 
 | Subcircuit | File | Ports | Drawn |
 |---|---|---|---|
-| `lna` | `cells/lna.spice` | `in src drain vb vdd vss` | `layout/lna.py` |
+| `lna` | `cells/lna.spice` | `in src drain vb lowgain vdd vss` | `layout/lna.py` |
 | `balun` | `cells/balun.spice` | `in vbin dp dm vbal vss` | `layout/balun.py` |
 | `bias` | `cells/bias.spice` | `iref vb vbal vdd vss` | `layout/bias.py` |
 | `outmatch` | `cells/outmatch.spice` | `d out vdd vss`, with the shunt inductor and the series MIM as parameters | no |
 | `ind_q10` | `cells/inductor.spice` | `a b`, parameter `l` | no |
-| `geobal` | `cells/geobal.spice` | `rfin outp outm iref vdd vss` | no |
+| `geobal` | `cells/geobal.spice` | `rfin outp outm iref lowgain vdd vss` | no |
 
 The top `geobal` holds the blocks and three stages around them: `lna_input` (Lg, Ls), `lna_load` (Ld) and `balun_load` (Lt and the two `outmatch` instances with Lbp and Lbm), each with the estimated wire loads of the runs from the drawn cores to the inductors. The leaf blocks are the cells of the sign-off configuration, so every bench simulates the extraction of a drawn block, and the benches include the top. A change to the SPICE of a drawn block reaches no simulation until its layout script draws it too.
 
@@ -120,7 +151,7 @@ You need ngspice 45, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 
 | `make layout` | draws the three cores into `build/gds/` |
 | `make model` | compiles `model/geobal.va` with OpenVAF into `build/geobal.osdi` |
 | `make test` | installs the Python packages, compiles the model, runs the measurement tests, draws the cores, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
-| `make typical` | runs every bench of the whole circuit at the typical corner and prints the table of results |
+| `make typical` | installs the Python packages, runs every bench of the whole circuit at the typical corner and prints the table of results |
 | `make compare` | runs `sparam` and `noise` at every corner on the schematic and on the extraction, and writes `doc/extraction_table.rst` |
 | `make crossings` | runs the crossings configuration `crossings/crossings.toml` and writes `doc/crossings_table.rst` |
 | `make mismatch300` | runs `sparam` on 300 mismatch samples at slow_cold |
@@ -128,24 +159,25 @@ You need ngspice 45, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 
 | `make datasheet` | writes `doc/datasheet.md` and its curves from the sign-off run in `build/signoff/geobal` |
 | `make twotone` | runs a two-tone transient on the extracted circuit at typ and at the corner of the least model IIP3, about an hour a run, and writes `doc/twotone_table.rst` (`doc/twotone.rst`) |
 
-CI runs `.ci/run`, which calls `make test`. Every command below `make test` in the table runs outside CI, and its results are recorded in `doc/`. Run times are recorded in `doc/runtime.rst`, the design review in `doc/design_review.rst`, and each design failure met so far in `doc/notes/`.
+CI runs `.ci/run`, which calls `make test`. Every command below `make test` in the table runs outside CI, and its results are recorded in `doc/`. `make compare`, `make crossings`, `make mismatch300` and `make twotone` were last run before the cascode was split, so their records describe the circuit of that time. Run times are recorded in `doc/runtime.rst`, the design review in `doc/design_review.rst`, and each design failure met so far in `doc/notes/`.
 
 ## Benches
 
 | Bench | Analysis | Figures |
 |---|---|---|
-| `sparam` | three-port S-parameters, 0.1 to 20 GHz | `sds21_db s11_max_db s11_min_ghz imbalance_db phase_error_deg mu_min mu_low scs21_max_db` |
-| `noise` | `.noise` on the differential output, 4.2 to 6.2 GHz | `nf_db` at 5.2 GHz, source noise at 290 K |
+| `sparam` | three-port S-parameters, 0.1 to 20 GHz, in high gain and then in low gain | `sds21_db s11_max_db s11_min_ghz imbalance_db phase_error_deg mu_min mu_low scs21_max_db`, the same with the prefix `lowgain_`, and `gain_step_db` |
+| `noise` | `.noise` on the differential output, 4.2 to 6.2 GHz, in both modes | `nf_db` and `lowgain_nf_db` at 5.2 GHz, source noise at 290 K |
 | `tran` | -40 dBm tone at 5.2 GHz, 2 ns settling and 13 periods | `gain_db` |
 | `supply` | transient from power-up, `iref` drawn from the supply | `idd_ma` |
 | `bias` | transient from power-up, then the supply 0.1 V lower | `dlna_pct dvb_mv dvbal_mv vds_balun_v`, and the levels and branch currents |
+| `step` | transient with no tone, `lowgain` up at 50 ns and down at 400 ns with 1 ns edges through 1 kohm | `settle_up_ns settle_down_ns settle_ns` (LNA current within 2 %), `ilna_high_ma ilna_low_ma mid_min_v` |
 | `balun` | the balun alone at 5.2 GHz, `vbin` driven through the LNA's output network (`signoff/balun.toml`) | `phase_error_deg imbalance_db` |
 | `levels` | the bias block alone from power-up (`signoff/bias.toml`) | `idd_ma vb_v vbal_v` |
-| `model_gain` | command: the LNA into the balun, the LNA's drain admittance, the balun driven through it, the model at small signal, and the whole circuit's S-parameters | the model's `sds21_db imbalance_db phase_error_deg`, its parameters `model_*`, `block_sum_error_db` |
-| `model` | command: the same, the harmonic deck (a 5.2 GHz tone at -40 to -28 dBm in 3 dB steps) and its fit, and the model with two tones of -35 dBm at 5.18 and 5.22 GHz | `iip3_dbm`, both sides, `gain_error_db`, `harmonic_iip3_dbm`, `cubic_spread_db` and the fit's figures |
+| `model_gain` | command: the LNA into the balun, the LNA's drain admittance, the balun driven through it, the model at small signal, and the whole circuit's S-parameters, each in both modes | the model's `sds21_db imbalance_db phase_error_deg`, its parameters `model_*`, `block_sum_error_db`, and the same with the prefix `lowgain_` |
+| `model` | command: the same, the harmonic deck (high gain: -40 to -28 dBm in 3 dB steps; low gain: -28 to -16 dBm for the fit, then -10 to 0 dBm for the 1 dB limit) and its fits, and the model with two tones at 5.18 and 5.22 GHz in both modes | `iip3_dbm`, `gain_error_db`, `harmonic_iip3_dbm`, `cubic_spread_db`, `lna_iip3_dbm` (the LNA alone, from `vbin`), the fit's figures, and `lowgain_iip3_dbm lowgain_gain_error_db lowgain_compression_db lowgain_limit_dbm lowgain_lna_iip3_dbm` |
 
 The rppd bias resistors do contribute noise in `.noise`, as a run at typ that printed the contribution of each device showed. The benches write raw data into their run folder, and the scripts in `measure/` turn it into figures. Every gain is referred to the EMF of the 50 ohm source. The mixed-mode figures reorder the ports to `outp`, `outm`, `rfin` before the conversion, because scikit-rf pairs the first two ports. The phase error is the angle of -S21/S31, wrapped into (-180, 180]. `s11_min_ghz` is the frequency of the least S11 from 4 to 7 GHz, and `mu_low` is mu at 0.1 GHz. The cubic term is fitted to the complex gain against the square of the source amplitude, so its quadrature part counts in IIP3 as well as the part that compression shows.
 
 ## Logic
 
-The specification asks for no logic yet, so the project has no SystemVerilog, no OpenROAD flow and no logic fault. The gain step for strong signals, which will bring the first logic, comes later.
+The IP holds no logic. The gain step is set by the `lowgain` input from the radio's automatic gain control, through two inverters of the `lna` core, so the project has no SystemVerilog, no OpenROAD flow and no logic fault.

@@ -2,7 +2,7 @@
 
 Geobal is a 5.2 GHz low-noise amplifier with an integrated active balun, for the Wi-Fi receiver of a wireless microcontroller. It is built in IHP SG13G2 with sg13_lv MOS devices and runs from 1.2 V. You feed it the single-ended signal of a 50 ohm antenna at `rfin`, and it drives a differential mixer with a balanced pair at `outp` and `outm`.
 
-A cascode common-source LNA with inductive source degeneration gives the 50 ohm input match and most of the gain. It drives a common-source/common-gate active balun, in which MB1 takes the signal on its gate and MB2 on its source, so the two drain currents are in antiphase. Each balun drain has an L-section into its 50 ohm load. A current-mirror network biases both stages from a reference current that you supply. Imbalance and phase error are not trimmed.
+A cascode common-source LNA with inductive source degeneration gives the 50 ohm input match and most of the gain. It drives a common-source/common-gate active balun, in which MB1 takes the signal on its gate and MB2 on its source, so the two drain currents are in antiphase. Each balun drain has an L-section into its 50 ohm load. A current-mirror network biases both stages from a reference current that you supply. Imbalance and phase error are not trimmed. A `lowgain` input steps the gain down by about 12 dB for strong signals.
 
 Every figure in this datasheet comes from one sign-off run, {{run}}, unless its caption says otherwise.
 
@@ -14,6 +14,7 @@ Every figure in this datasheet comes from one sign-off run, {{run}}, unless its 
 | `outp` | output | in-phase output of the common-source branch, AC coupled, into 50 ohm |
 | `outm` | output | antiphase output of the common-gate branch, AC coupled, into 50 ohm |
 | `iref` | input | 50 uA reference current, sunk by the IP |
+| `lowgain` | input | 1.2 V CMOS, high for the low-gain mode |
 | `vdd` | supply | 1.2 V nominal, 1.08 to 1.32 V |
 | `vss` | ground | one ground for every block, joined at this port |
 
@@ -22,6 +23,19 @@ Every figure in this datasheet comes from one sign-off run, {{run}}, unless its 
 Geobal runs from one supply at `vdd`, 1.2 V nominal. You must feed a 50 uA current into `iref` from a source referred to `vdd`. An NMOS and a PMOS mirror copy the reference into two diodes, one finger of M1 for the LNA gate line `vb` and four fingers of MB1 for both balun gates on `vbal`, and the LNA and balun currents follow those diodes. The supply current in the table below counts the reference current too.
 
 The bias network has no self-biased loop, so it needs no start-up circuit. The supply and the reference may ramp up together. The testbenches that start from power-up ramp both from zero in 200 ns.
+
+## Gain modes
+
+| Mode | `lowgain` | What changes |
+|---|---|---|
+| high gain | low | nothing: every row of the specification is judged in this mode |
+| low gain | high | the LNA sends three quarters of its signal current into `vdd`, so the gain falls by about 12 dB while the input match, the current and the balun stay as they are |
+
+Drive `lowgain` from a 1.2 V CMOS output of the radio's gain control, referred to `vdd` and `vss`. It drives the gates of two small inverters and draws no static current. The testbenches drive it through 1 kohm with 1 ns edges. After an edge, the LNA current settles within 2 percent in the time of the row `step_settle`, and the step up is the slower edge. There is no clock or register inside the IP.
+
+Use low gain when the input is stronger than high gain can carry. High gain compresses near -22 dBm, where the balun devices cut off. In low gain, a tone of -16 dBm keeps its gain within 1 dB of the small-signal gain at every corner (row `compression_lowgain`), and the gain has fallen by 1 dB at an input of {{lowgain_limit}}, from the harmonic testbench on the transistors of {{run}}. That level is the limit of the mode. A stronger signal needs attenuation ahead of the LNA, which Geobal does not hold. The noise figure rises in low gain, because the noise of the balun is referred to the input through 12 dB less gain.
+
+The low-gain rows are the project's own: `gain_step`, `step_settle` and the rows whose names end in `_lowgain` in the table below. The balance rows hold in both modes on the same mismatch samples. The Verilog-A model has a second set of parameters for low gain, filled from the block testbenches run with `lowgain` high, and it changes set smoothly as the voltage on `lowgain` passes half the supply.
 
 ## Operating conditions
 
@@ -39,7 +53,7 @@ Load `outp` and `outm` with 50 ohm each to ground, as the input of the mixer doe
 
 Every gain is referred to the EMF of the 50 ohm source, so Sds21 is the transducer gain from the available input power to the power in the two loads. Sds21 is (S21 - S31)/sqrt(2) and Scs21 is (S21 + S31)/sqrt(2), with port 1 `rfin`, port 2 `outp` and port 3 `outm`. The imbalance is 20 log abs(S21/S31) and the phase error is the angle of -S21/S31, both signed. Mu is taken on the two-port of `rfin` and the differential output, with the common mode terminated.
 
-Keep the input below about -22 dBm, where the balun devices cut off. The harmonic testbench drives -40 to -28 dBm.
+In high gain, keep the input below about -22 dBm, where the balun devices cut off. The harmonic testbench drives -40 to -28 dBm in high gain and -28 to 0 dBm in low gain.
 
 ## Specification
 
@@ -73,6 +87,14 @@ Imbalance and phase error at slow_cold over the 40 mismatch samples (mean, mean 
 
 Stability factor mu at fast_cold, the corner of highest gain, with the limit of 1. The least mu of every corner is in the table of figures at each corner. Bench `sparam` of {{run}}.
 
+![Sds21 and S11 in both gain modes](datasheet_modes.png)
+
+Sds21 and S11 from 4.2 to 6.2 GHz in high gain (solid) and low gain (dashed), at every corner. The grey band is 5.15 to 5.35 GHz and the black bar the S11 limit. Bench `sparam` of {{run}}.
+
+![Gain step transient](datasheet_step.png)
+
+The drive of `lowgain`, the LNA current read from the drop on `Ld`, and the node `mid` between M1 and the cascode, as `lowgain` steps up at 50 ns and down at 400 ns, at every corner. Bench `step` of {{run}}.
+
 ![Gain compression and IM3 of the model](datasheet_model.png)
 
 Output per tone, third-order product and gain change of the Verilog-A model against input power per tone, at typ and at the corner of least IIP3. `scripts/model_curves.py` rebuilds the model of each corner from the figures that the `model` bench of {{run}} printed, and runs it with two tones at 5.18 and 5.22 GHz. The grey band holds the single-tone levels of the harmonic fit, and the dotted lines carry the small-signal slopes of 1 and 3 up to the intercept. The gain rises slightly with level, because the fitted cubic term has a positive real part at every corner.
@@ -83,8 +105,8 @@ The cores of `lna`, `balun` and `bias` are drawn with the kit's PCells, each by 
 
 | Core | Size | Contents |
 |---|---|---|
-| `lna` | 131.0 x 46.0 um | M1 and M2 as one rfnmos column each, `Cex` over the source bus, a short ground for `Ls` and the cascode decoupling |
-| `balun` | 119.3 x 141.3 um | MB1 and MB2 in one column of 32 single-finger cells (dummy, A, ABBA seven times, A, dummy) with equal drain trunks, and the two 5 pF plates of `Cg` |
+| `lna` | 131.0 x 94.4 um | M1 as one rfnmos column, the cascode groups M2A, M2S and M2D stacked in a second column on one `mid` spine, `Cex` over the source bus, a short ground for `Ls` and the cascode decoupling, the two inverters with their 1 kohm rppd at the top of the tie ring, and the 3 pF plates of `casc_hi` and `casc_lo` above `Cdec` and `Cin` |
+| `balun` | 119.3 x 132.8 um | MB1 and MB2 in one column of 32 single-finger cells (dummy, A, ABBA seven times, A, dummy) with equal drain trunks, and the two 5 pF plates of `Cg` |
 | `bias` | 46.8 x 46.2 um | the PMOS mirror interdigitated about a common centre, the NMOS mirror in ABBA, and the balun reference diode beside the `vbal` line |
 
 ![lna core](layout_lna.png)
@@ -104,4 +126,5 @@ The cores of `lna`, `balun` and `bias` are drawn with the kit's PCells, each by 
 - The Verilog-A model holds no noise. The noise figure comes from `.noise` on the transistors alone.
 - The input intercept of the specification is judged on the model with two tones. On the transistors it is fitted from a single-tone testbench, as a stretch row of the project. A two-tone run on the transistors takes about an hour, so it is not part of the sign-off. It was run once at typ and fast_cold at -40 dBm per tone (the project's document Two-tone intercept on the transistors), where the model's IIP3 lies 0.24 dB and 0.06 dB above it.
 - Mismatch is simulated at slow_cold only. The sigma of 40 samples carries about 11 percent of error, and a run of 300 samples is recorded in the project's document Balance over 300 mismatch samples.
-- A gain step for strong signals and the mixer are not part of Geobal yet.
+- The low-gain mode carries signals up to the limit given under Gain modes. Attenuation ahead of the LNA, a standby mode and the mixer are not part of Geobal yet.
+- The harmonic levels run 4.5 ns each, so the slow shift of the bias lines by the rectified signal at high levels is not in the low-gain limit.

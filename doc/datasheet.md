@@ -4,7 +4,7 @@
 
 Geobal is a 5.2 GHz low-noise amplifier with an integrated active balun, for the Wi-Fi receiver of a wireless microcontroller. It is built in IHP SG13G2 with sg13_lv MOS devices and runs from 1.2 V. You feed it the single-ended signal of a 50 ohm antenna at `rfin`, and it drives a differential mixer with a balanced pair at `outp` and `outm`.
 
-A cascode common-source LNA with inductive source degeneration gives the 50 ohm input match and most of the gain. It drives a common-source/common-gate active balun, in which MB1 takes the signal on its gate and MB2 on its source, so the two drain currents are in antiphase. Each balun drain has an L-section into its 50 ohm load. A current-mirror network biases both stages from a reference current that you supply. Imbalance and phase error are not trimmed.
+A cascode common-source LNA with inductive source degeneration gives the 50 ohm input match and most of the gain. It drives a common-source/common-gate active balun, in which MB1 takes the signal on its gate and MB2 on its source, so the two drain currents are in antiphase. Each balun drain has an L-section into its 50 ohm load. A current-mirror network biases both stages from a reference current that you supply. Imbalance and phase error are not trimmed. A `lowgain` input steps the gain down by about 12 dB for strong signals.
 
 Every figure in this datasheet comes from one sign-off run, `signoff run signoff/geobal.toml` of 2026-12-23 (verdict PASS), unless its caption says otherwise.
 
@@ -16,6 +16,7 @@ Every figure in this datasheet comes from one sign-off run, `signoff run signoff
 | `outp` | output | in-phase output of the common-source branch, AC coupled, into 50 ohm |
 | `outm` | output | antiphase output of the common-gate branch, AC coupled, into 50 ohm |
 | `iref` | input | 50 uA reference current, sunk by the IP |
+| `lowgain` | input | 1.2 V CMOS, high for the low-gain mode |
 | `vdd` | supply | 1.2 V nominal, 1.08 to 1.32 V |
 | `vss` | ground | one ground for every block, joined at this port |
 
@@ -24,6 +25,19 @@ Every figure in this datasheet comes from one sign-off run, `signoff run signoff
 Geobal runs from one supply at `vdd`, 1.2 V nominal. You must feed a 50 uA current into `iref` from a source referred to `vdd`. An NMOS and a PMOS mirror copy the reference into two diodes, one finger of M1 for the LNA gate line `vb` and four fingers of MB1 for both balun gates on `vbal`, and the LNA and balun currents follow those diodes. The supply current in the table below counts the reference current too.
 
 The bias network has no self-biased loop, so it needs no start-up circuit. The supply and the reference may ramp up together. The testbenches that start from power-up ramp both from zero in 200 ns.
+
+## Gain modes
+
+| Mode | `lowgain` | What changes |
+|---|---|---|
+| high gain | low | nothing: every row of the specification is judged in this mode |
+| low gain | high | the LNA sends three quarters of its signal current into `vdd`, so the gain falls by about 12 dB while the input match, the current and the balun stay as they are |
+
+Drive `lowgain` from a 1.2 V CMOS output of the radio's gain control, referred to `vdd` and `vss`. It drives the gates of two small inverters and draws no static current. The testbenches drive it through 1 kohm with 1 ns edges. After an edge, the LNA current settles within 2 percent in the time of the row `step_settle`, and the step up is the slower edge. There is no clock or register inside the IP.
+
+Use low gain when the input is stronger than high gain can carry. High gain compresses near -22 dBm, where the balun devices cut off. In low gain, a tone of -16 dBm keeps its gain within 1 dB of the small-signal gain at every corner (row `compression_lowgain`), and the gain has fallen by 1 dB at an input of -6.4 dBm at typ and -8.4 dBm at slow_hot, the least of the corners, from the harmonic testbench on the transistors of `signoff run signoff/geobal.toml` of 2026-12-23 (verdict PASS). That level is the limit of the mode. A stronger signal needs attenuation ahead of the LNA, which Geobal does not hold. The noise figure rises in low gain, because the noise of the balun is referred to the input through 12 dB less gain.
+
+The low-gain rows are the project's own: `gain_step`, `step_settle` and the rows whose names end in `_lowgain` in the table below. The balance rows hold in both modes on the same mismatch samples. The Verilog-A model has a second set of parameters for low gain, filled from the block testbenches run with `lowgain` high, and it changes set smoothly as the voltage on `lowgain` passes half the supply.
 
 ## Operating conditions
 
@@ -46,7 +60,7 @@ Load `outp` and `outm` with 50 ohm each to ground, as the input of the mixer doe
 
 Every gain is referred to the EMF of the 50 ohm source, so Sds21 is the transducer gain from the available input power to the power in the two loads. Sds21 is (S21 - S31)/sqrt(2) and Scs21 is (S21 + S31)/sqrt(2), with port 1 `rfin`, port 2 `outp` and port 3 `outm`. The imbalance is 20 log abs(S21/S31) and the phase error is the angle of -S21/S31, both signed. Mu is taken on the two-port of `rfin` and the differential output, with the common mode terminated.
 
-Keep the input below about -22 dBm, where the balun devices cut off. The harmonic testbench drives -40 to -28 dBm.
+In high gain, keep the input below about -22 dBm, where the balun devices cut off. The harmonic testbench drives -40 to -28 dBm in high gain and -28 to 0 dBm in low gain.
 
 ## Specification
 
@@ -56,24 +70,35 @@ Source tells you what was simulated. "extraction" means the drawn cores `lna`, `
 
 | Row | About | Limit | Typical | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|---|
-| sds21 | Differential gain Sds21 at 5.2 GHz | at least 9 dB | 17.71 dB | 15.14 dB | slow_hot | extraction | met |
-| nf | Noise figure at 5.2 GHz, from .noise | at most 5 dB | 1.85 dB | 2.36 dB | slow_hot | extraction | met |
-| s11 | Input return S11, worst from 5.15 to 5.35 GHz | at most -8 dB | -16.27 dB | -14.19 dB | slow_hot | extraction | met |
-| imbalance | Amplitude imbalance at 5.2 GHz, mean and 3 sigma of 40 mismatch samples | -1 to 1 dB | -0.05 dB (no mismatch) | -0.10 to 0.34 dB | slow_cold, 3sigma of 40 samples | extraction | met |
-| phase_error | Phase error from 180 degrees at 5.2 GHz, mean and 3 sigma of 40 mismatch samples | -6 to 6 deg | 0.23 deg (no mismatch) | 0.01 to 0.54 deg | slow_cold, 3sigma of 40 samples | extraction | met |
+| sds21 | Differential gain Sds21 at 5.2 GHz | at least 9 dB | 17.45 dB | 14.83 dB | slow_hot | extraction | met |
+| nf | Noise figure at 5.2 GHz, from .noise | at most 5 dB | 1.91 dB | 2.45 dB | slow_hot | extraction | met |
+| s11 | Input return S11, worst from 5.15 to 5.35 GHz | at most -8 dB | -17.18 dB | -15.09 dB | slow_hot | extraction | met |
+| imbalance | Amplitude imbalance at 5.2 GHz, mean and 3 sigma of 40 mismatch samples | -1 to 1 dB | -0.05 dB (no mismatch) | -0.15 to 0.32 dB | slow_cold, 3sigma of 40 samples | extraction | met |
+| phase_error | Phase error from 180 degrees at 5.2 GHz, mean and 3 sigma of 40 mismatch samples | -6 to 6 deg | 0.27 deg (no mismatch) | -0.03 to 0.60 deg | slow_cold, 3sigma of 40 samples | extraction | met |
 | mu | Stability factor mu of input to differential output, least from 0.1 to 20 GHz | at least 1 | 1.0514 | 1.0464 | slow_hot | extraction | met |
-| cm_gain | Common-mode gain Scs21, most from 0.1 to 20 GHz | at most 0 dB | -11.58 dB | -10.71 dB | fast_cold | extraction | met |
-| iip3 | Input third-order intercept at 5.2 GHz, from the model | at least -15 dBm | -6.6 dBm | -8.1 dBm | fast_cold | model | met |
+| cm_gain | Common-mode gain Scs21, most from 0.1 to 20 GHz | at most 0 dB | -11.88 dB | -11.05 dB | fast_cold | extraction | met |
+| iip3 | Input third-order intercept at 5.2 GHz, from the model | at least -15 dBm | -6.1 dBm | -7.8 dBm | fast_cold | model | met |
 | idd | Supply current at typical and 1.2 V, transistors | at most 11 mA | 6.08 mA | 6.08 mA | typ | extraction | met |
-| function_typ | Differential gain of a 5.2 GHz tone in a transient run, typical corner | at least 9 dB | 17.71 dB | 17.71 dB | typ | extraction | met |
-| function | Differential gain of a 5.2 GHz tone in a transient run, every corner | at least 9 dB | 17.71 dB | 15.14 dB | slow_hot | extraction | met |
-| model_agreement | Model against transistors, differential gain error at 5.2 GHz | at most 0.5 dB | 1.8e-08 dB | 4.1e-08 dB | slow_hot | model | met |
-| nf_stretch (stretch) | Noise figure at 5.2 GHz, typical corner | at most 3.5 dB | 1.85 dB | 1.85 dB | typ | extraction | met |
-| phase_error_stretch (stretch) | Phase error from 180 degrees, mean and 3 sigma of 40 mismatch samples | -2 to 2 deg | 0.23 deg (no mismatch) | 0.01 to 0.54 deg | slow_cold, 3sigma of 40 samples | extraction | met |
-| model_sds21 (project) | Differential gain Sds21 of the model at 5.2 GHz, the specification's limit applied to the model | at least 9 dB | 17.71 dB | 15.14 dB | slow_hot | model | met |
-| block_sum (project) | LNA gain plus balun gain against the whole circuit's Sds21 at 5.2 GHz | at most 0.1 dB | 3.0e-08 dB | 5.1e-08 dB | fast_cold | extraction | met |
-| iip3_harmonic (project, stretch) | IIP3 from the complex cubic term of the harmonic bench, transistors | at least -13.5 dBm | -6.6 dBm | -8.1 dBm | fast_cold | extraction | met |
-| cubic_spread (project, stretch) | Spread of the IIP3 fitted from any three of the five harmonic levels | at most 1 dB | 0.10 dB | 0.44 dB | fast_cold | extraction | met |
+| function_typ | Differential gain of a 5.2 GHz tone in a transient run, typical corner | at least 9 dB | 17.45 dB | 17.45 dB | typ | extraction | met |
+| function | Differential gain of a 5.2 GHz tone in a transient run, every corner | at least 9 dB | 17.45 dB | 14.83 dB | slow_hot | extraction | met |
+| model_agreement | Model against transistors, differential gain error at 5.2 GHz | at most 0.5 dB | 8.3e-08 dB | 9.4e-08 dB | fast_cold | model | met |
+| nf_stretch (stretch) | Noise figure at 5.2 GHz, typical corner | at most 3.5 dB | 1.91 dB | 1.91 dB | typ | extraction | met |
+| phase_error_stretch (stretch) | Phase error from 180 degrees, mean and 3 sigma of 40 mismatch samples | -2 to 2 deg | 0.27 deg (no mismatch) | -0.03 to 0.60 deg | slow_cold, 3sigma of 40 samples | extraction | met |
+| model_sds21 (project) | Differential gain Sds21 of the model at 5.2 GHz, the specification's limit applied to the model | at least 9 dB | 17.45 dB | 14.83 dB | slow_hot | model | met |
+| block_sum (project) | LNA gain plus balun gain against the whole circuit's Sds21 at 5.2 GHz | at most 0.1 dB | 5.3e-08 dB | 8.9e-08 dB | fast_cold | extraction | met |
+| iip3_harmonic (project, stretch) | IIP3 from the complex cubic term of the harmonic bench, transistors | at least -13.5 dBm | -6.1 dBm | -7.8 dBm | fast_cold | extraction | met |
+| cubic_spread (project, stretch) | Spread of the IIP3 fitted from any three of the five harmonic levels | at most 1 dB | 0.21 dB | 0.70 dB | fast_cold | extraction | met |
+| gain_step (project) | High-gain Sds21 less low-gain Sds21 at 5.2 GHz | 10 to 14 dB | 12.68 dB | 12.89 dB | fast_cold | extraction | met |
+| s11_lowgain (project) | Input return S11 in low gain, worst from 5.15 to 5.35 GHz | at most -8 dB | -16.73 dB | -15.98 dB | slow_hot | extraction | met |
+| mu_lowgain (project) | Stability factor mu in low gain, least from 0.1 to 20 GHz | at least 1 | 1.0514 | 1.0464 | slow_hot | extraction | met |
+| cm_gain_lowgain (project) | Common-mode gain Scs21 in low gain, most from 0.1 to 20 GHz | at most 0 dB | -24.37 dB | -23.66 dB | fast_cold | extraction | met |
+| imbalance_lowgain (project) | Amplitude imbalance in low gain at 5.2 GHz, mean and 3 sigma of the same 40 mismatch samples | -1 to 1 dB | -0.05 dB (no mismatch) | -0.15 to 0.32 dB | slow_cold, 3sigma of 40 samples | extraction | met |
+| phase_error_lowgain (project) | Phase error from 180 degrees in low gain at 5.2 GHz, mean and 3 sigma of the same 40 mismatch samples | -6 to 6 deg | 0.27 deg (no mismatch) | -0.03 to 0.60 deg | slow_cold, 3sigma of 40 samples | extraction | met |
+| nf_lowgain (project) | Noise figure in low gain at 5.2 GHz, from .noise | at most 12 dB | 6.39 dB | 7.70 dB | slow_hot | extraction | met |
+| step_settle (project) | Time for the LNA current to settle within 2 % after lowgain switches, worse of both directions | at most 100 ns | 48.38 ns | 71.75 ns | slow_hot | extraction | met |
+| iip3_lowgain (project) | Input third-order intercept in low gain at 5.2 GHz, from the model | at least -8 dBm | 4.3 dBm | 1.4 dBm | slow_hot | model | met |
+| compression_lowgain (project) | Low-gain gain at -16 dBm less the gain at -28 dBm, transistors | -1 to 1 dB | -0.07 dB | -0.15 dB | slow_hot | extraction | met |
+| model_agreement_lowgain (project) | Model against transistors in low gain, differential gain error at 5.2 GHz | at most 0.5 dB | 2.4e-07 dB | 4.1e-07 dB | fast_cold | model | met |
 | bias_margin_lna (project) | Move of the LNA current for a 0.1 V supply step, which M1 within 0.1 V of saturation exceeds | at most 12.4 % | 8.0 % | 11.5 % | slow_cold | extraction | met |
 | bias_margin_vb (project) | Move of vb for a 0.1 V supply step, which MP2 or MN1 within 0.1 V of saturation exceeds | at most 8.4 mV | 5.02 mV | 7.47 mV | slow_cold | extraction | met |
 | bias_margin_vbal (project) | Move of vbal for a 0.1 V supply step, which MP1 or MN1 within 0.1 V of saturation exceeds | at most 7.3 mV | 3.90 mV | 4.90 mV | slow_hot | extraction | met |
@@ -83,18 +108,27 @@ The figures of the rows at each corner are:
 
 | Row | Unit | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| sds21 | dB | 17.71 | 15.14 | 17.23 | 20.12 |
-| nf | dB | 1.85 | 2.36 | 1.56 | 1.39 |
-| s11 | dB | -16.27 | -14.19 | -15.06 | -17.67 |
+| sds21 | dB | 17.45 | 14.83 | 17.02 | 19.87 |
+| nf | dB | 1.91 | 2.45 | 1.62 | 1.43 |
+| s11 | dB | -17.18 | -15.09 | -15.85 | -18.39 |
 | mu |  | 1.0514 | 1.0464 | 1.0472 | 1.0575 |
-| cm_gain | dB | -11.58 | -13.13 | -13.10 | -10.71 |
-| iip3 | dBm | -6.6 | -3.2 | -7.9 | -8.1 |
-| function | dB | 17.71 | 15.14 | 17.23 | 20.12 |
-| model_agreement | dB | 1.8e-08 | 4.1e-08 | 3.3e-08 | 1.3e-08 |
-| model_sds21 | dB | 17.71 | 15.14 | 17.23 | 20.12 |
-| block_sum | dB | 3.0e-08 | 2.0e-08 | 2.0e-08 | 5.1e-08 |
-| iip3_harmonic | dBm | -6.6 | -3.2 | -7.9 | -8.1 |
-| cubic_spread | dB | 0.10 | 0.17 | 0.14 | 0.44 |
+| cm_gain | dB | -11.88 | -13.42 | -13.40 | -11.05 |
+| iip3 | dBm | -6.1 | -2.3 | -7.4 | -7.8 |
+| function | dB | 17.45 | 14.83 | 17.01 | 19.87 |
+| model_agreement | dB | 8.3e-08 | 7.8e-08 | 7.0e-08 | 9.4e-08 |
+| model_sds21 | dB | 17.45 | 14.83 | 17.02 | 19.87 |
+| block_sum | dB | 5.3e-08 | 3.5e-08 | 3.5e-08 | 8.9e-08 |
+| iip3_harmonic | dBm | -6.1 | -2.3 | -7.4 | -7.8 |
+| cubic_spread | dB | 0.21 | 0.18 | 0.21 | 0.70 |
+| gain_step | dB | 12.68 | 12.49 | 12.43 | 12.89 |
+| s11_lowgain | dB | -16.73 | -15.98 | -17.82 | -16.40 |
+| mu_lowgain |  | 1.0514 | 1.0464 | 1.0472 | 1.0575 |
+| cm_gain_lowgain | dB | -24.37 | -25.79 | -25.67 | -23.66 |
+| nf_lowgain | dB | 6.39 | 7.70 | 5.72 | 5.12 |
+| step_settle | ns | 48.38 | 71.75 | 69.77 | 33.37 |
+| iip3_lowgain | dBm | 4.3 | 1.4 | 2.1 | 4.4 |
+| compression_lowgain | dB | -0.07 | -0.15 | -0.13 | -0.07 |
+| model_agreement_lowgain | dB | 2.4e-07 | 1.5e-07 | 1.5e-07 | 4.1e-07 |
 | bias_margin_lna | % | 8.0 | 10.1 | 11.5 | 6.8 |
 | bias_margin_vb | mV | 5.02 | 6.59 | 7.47 | 4.49 |
 | bias_margin_vbal | mV | 3.90 | 4.90 | 4.87 | 3.30 |
@@ -120,6 +154,14 @@ Imbalance and phase error at slow_cold over the 40 mismatch samples (mean, mean 
 
 Stability factor mu at fast_cold, the corner of highest gain, with the limit of 1. The least mu of every corner is in the table of figures at each corner. Bench `sparam` of `signoff run signoff/geobal.toml` of 2026-12-23 (verdict PASS).
 
+![Sds21 and S11 in both gain modes](datasheet_modes.png)
+
+Sds21 and S11 from 4.2 to 6.2 GHz in high gain (solid) and low gain (dashed), at every corner. The grey band is 5.15 to 5.35 GHz and the black bar the S11 limit. Bench `sparam` of `signoff run signoff/geobal.toml` of 2026-12-23 (verdict PASS).
+
+![Gain step transient](datasheet_step.png)
+
+The drive of `lowgain`, the LNA current read from the drop on `Ld`, and the node `mid` between M1 and the cascode, as `lowgain` steps up at 50 ns and down at 400 ns, at every corner. Bench `step` of `signoff run signoff/geobal.toml` of 2026-12-23 (verdict PASS).
+
 ![Gain compression and IM3 of the model](datasheet_model.png)
 
 Output per tone, third-order product and gain change of the Verilog-A model against input power per tone, at typ and at the corner of least IIP3. `scripts/model_curves.py` rebuilds the model of each corner from the figures that the `model` bench of `signoff run signoff/geobal.toml` of 2026-12-23 (verdict PASS) printed, and runs it with two tones at 5.18 and 5.22 GHz. The grey band holds the single-tone levels of the harmonic fit, and the dotted lines carry the small-signal slopes of 1 and 3 up to the intercept. The gain rises slightly with level, because the fitted cubic term has a positive real part at every corner.
@@ -130,8 +172,8 @@ The cores of `lna`, `balun` and `bias` are drawn with the kit's PCells, each by 
 
 | Core | Size | Contents |
 |---|---|---|
-| `lna` | 131.0 x 46.0 um | M1 and M2 as one rfnmos column each, `Cex` over the source bus, a short ground for `Ls` and the cascode decoupling |
-| `balun` | 119.3 x 141.3 um | MB1 and MB2 in one column of 32 single-finger cells (dummy, A, ABBA seven times, A, dummy) with equal drain trunks, and the two 5 pF plates of `Cg` |
+| `lna` | 131.0 x 94.4 um | M1 as one rfnmos column, the cascode groups M2A, M2S and M2D stacked in a second column on one `mid` spine, `Cex` over the source bus, a short ground for `Ls` and the cascode decoupling, the two inverters with their 1 kohm rppd at the top of the tie ring, and the 3 pF plates of `casc_hi` and `casc_lo` above `Cdec` and `Cin` |
+| `balun` | 119.3 x 132.8 um | MB1 and MB2 in one column of 32 single-finger cells (dummy, A, ABBA seven times, A, dummy) with equal drain trunks, and the two 5 pF plates of `Cg` |
 | `bias` | 46.8 x 46.2 um | the PMOS mirror interdigitated about a common centre, the NMOS mirror in ABBA, and the balun reference diode beside the `vbal` line |
 
 ![lna core](layout_lna.png)
@@ -151,4 +193,5 @@ The cores of `lna`, `balun` and `bias` are drawn with the kit's PCells, each by 
 - The Verilog-A model holds no noise. The noise figure comes from `.noise` on the transistors alone.
 - The input intercept of the specification is judged on the model with two tones. On the transistors it is fitted from a single-tone testbench, as a stretch row of the project. A two-tone run on the transistors takes about an hour, so it is not part of the sign-off. It was run once at typ and fast_cold at -40 dBm per tone (the project's document Two-tone intercept on the transistors), where the model's IIP3 lies 0.24 dB and 0.06 dB above it.
 - Mismatch is simulated at slow_cold only. The sigma of 40 samples carries about 11 percent of error, and a run of 300 samples is recorded in the project's document Balance over 300 mismatch samples.
-- A gain step for strong signals and the mixer are not part of Geobal yet.
+- The low-gain mode carries signals up to the limit given under Gain modes. Attenuation ahead of the LNA, a standby mode and the mixer are not part of Geobal yet.
+- The harmonic levels run 4.5 ns each, so the slow shift of the bias lines by the rectified signal at high levels is not in the low-gain limit.

@@ -7,3 +7,5 @@ From {{run}}.
 {{rows}}
 
 {{corner_figures}}
+
+Low gain holds 1 dB up to {{lowgain_limit}}.
