@@ -128,3 +128,6 @@ The split cascode adds a second analysis to ``sparam`` and ``noise``, the ``step
    * - ``signoff run`` of ``signoff/lna.toml``, ``signoff/balun.toml`` and ``signoff/bias.toml``
      - 10.3 s, 13.8 s and 6.5 s
      -
+   * - ``.ci/run`` on a fresh clone with an empty HOME, with the gain step (commit aeded3c)
+     - 12 min 39 s
+     - 71 min 30 s

@@ -30,7 +30,7 @@ The cascode of the LNA is split in three groups, so that a `lowgain` input can s
 
 The cascode M2 has 84 fingers in three groups on the node `mid` above M1. M2A (12 fingers, gate on `casc`) always feeds `Ld`. M2S (36 fingers, gate on `casc_hi`) feeds `Ld` in high gain, and M2D (36 fingers, gate on `casc_lo`) feeds `vdd` in low gain. In either mode 48 fingers conduct at the same gate voltage, so M1, its current and the input match do not move, and the signal current divides by width, a quarter into `Ld` in low gain. Two CMOS inverters inside `lna` drive `casc_hi` and `casc_lo` from `lowgain`, each through a 1 kohm rppd into its own 3 pF MIM, which holds the line at AC ground. `lowgain` is a 1.2 V CMOS input that draws no static current. The IP holds no clock and no logic, because the decision to step the gain belongs to the automatic gain control of the radio.
 
-Standby, with `iref` stopped, is planned and not built yet (`signoff/pending`).
+The cost of the split to the high-gain rows, measured on the schematic before the layout was changed, and the behaviour of the lines while they switch are described in `doc/gain_step.rst`. Standby, with `iref` stopped, is planned and not built yet (`signoff/pending`).
 
 
 ## Results
