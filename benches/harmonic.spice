@@ -21,6 +21,12 @@ vlowgain lgdrive 0 dc {lowgain_level}
 rlowgain lgdrive lowgain 1k
 .param lowgain_level=0
 
+* relax the charge tolerance of the truncation error
+* With the default 1e-14 C the non-quasi-static charges of the off cascode fingers pull the step
+* to about 0.1 ps, and a level took up to 6 minutes (the note on the harmonic passes and the off
+* cascode fingers). An option card in the netlist holds across reset, unlike the option command.
+.options chgtol=1e-12
+
 xdut rfin outp outm iref lowgain vdd 0 geobal
 
 .control
@@ -38,14 +44,10 @@ else
 end
 
 * run each level
-* Set chgtol=1e-12 after every reset, since an option given once ahead of the loop did not
-* survive it. With the default 1e-14 the step fell to about 0.1 ps once the cascode was split,
-* and a level took up to 6 minutes (the note on the harmonic passes and the off cascode fingers).
 let k = 1
 foreach level $levels
   alterparam amp = $level
   reset
-  option chgtol = 1e-12
   tran 1p 4.5n 2n
   linearize emf outp outm xdut.vbin
   wrdata harmonic_{$&k}.dat v(emf) v(outp) v(outm)

@@ -8,11 +8,12 @@ iref vdd iref dc 50u
 * start the operating point with the reference diode on
 * From 0 V a few mismatch samples settle with iref near 1e12 V and every bias line off.
 .nodeset v(iref)=0.5
+xbias iref vb vbal vdd 0 bias
+
 * gain control from the radio, low for high gain unless the model bench sets the level
+.param lowgain_level=0
 vlowgain lgdrive 0 dc {lowgain_level}
 rlowgain lgdrive lowgain 1k
-.param lowgain_level=0
-xbias iref vb vbal vdd 0 bias
 
 * source off, 50 ohm on the input
 rsrc rfin 0 50

@@ -26,10 +26,9 @@ xdut rfin outp outm iref lowgain vdd 0 geobal
 * With the default, internal model nodes (the NQS nodes of the off cascode group most of all)
 * chatter below 1e-10 V and pull the step down to about 1 ps, so the run takes over 20 minutes
 * (the note on the stalled gain-step transient).
-.option chgtol=1e-12
+.options chgtol=1e-12
 
 .control
-set num_threads=1
 save lgdrive xdut.xlna.mid @r.xdut.xload.xld.r1[i]
 
 * no tone, so the step is limited to 100 ps

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by hand calculation against the specification, and again by a second reading of the plan (SR1). The first whole circuit and the plan for its layout and model were then reviewed against run results, the sign-off tool's documentation and the kit's DRC deck (DR14 to DR21), and the model fault once more when it was built (DR22). The plan for the gain modes and the drawn output coupling was reviewed against the specification, the signed-off circuit files and the kit's corner libraries (DR23 to DR27). The table keeps each finding with its failing case, its severity, what was done about it, and the run or test that shows it. Where the covering run belongs to a part that is not built yet, the entry says so, and the part stands in ``signoff/pending``.
+The plan was reviewed before any circuit was drawn, by hand calculation against the specification, and again by a second reading of the plan (SR1). The first whole circuit and the plan for its layout and model were then reviewed against run results, the sign-off tool's documentation and the kit's DRC deck (DR14 to DR21), and the model fault once more when it was built (DR22). The plan for the gain modes and the drawn output coupling was reviewed against the specification, the signed-off circuit files and the kit's corner libraries (DR23 to DR27). The entries up to DR22 name the sign-off run of 2026-12-23 made before the cascode was split, and DR23 to DR27 the run of the same day with the gain step. The table keeps each finding with its failing case, its severity, what was done about it, and the run or test that shows it. Where the covering run belongs to a part that is not built yet, the entry says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

@@ -56,4 +56,6 @@ Switching
 
 The ``step`` bench switches ``lowgain`` up and down through the bench's 1 kohm with 1 ns edges and reads the LNA current from the loss resistor of ``Ld``. The step up is the slower edge: the first inverter's 1 um NMOS discharges ``casc_hi`` near its saturation current, so ``lowgain_n`` falls slowly and the second inverter starts ``casc_lo`` late. While the lines cross, M2A alone carries part of M1's current, and ``mid`` dips (``mid_min_v``), but never far enough to leave M1 without a path.
 
+In ``signoff run signoff/geobal.toml`` of 2026-12-23 on the extracted cores, the LNA current settles within 2 percent 33 to 72 ns after the step up and 14 to 31 ns after the step down, slowest at slow_hot, against the 100 ns of the row ``step_settle``. The least voltage on ``mid`` is 0.21 V at slow_cold and 0.46 V at fast_cold, from about 0.35 V and 0.63 V when settled. The LNA current is 3.76 mA in high gain and 0.94 mA in low gain at typ, a ratio of 4.0.
+
 The off fingers slow the simulator, not the circuit. With the default charge tolerance, the non-quasi-static charges of the off group hold ngspice's time step far below 1 ps, so every transient deck of the whole circuit sets ``chgtol=1e-12`` (the note on the time step held down by the off cascode fingers).

@@ -76,7 +76,7 @@ Two command benches of ``signoff/geobal.toml`` build the model at each corner wi
 
 ``model_gain`` runs the LNA into the balun, the LNA's drain admittance with its input on 50 ohm, and the balun driven from a Norton source of that admittance, first in high gain and then with ``lowgain`` at the corner's supply. The low-gain balun takes its Norton source from the low-gain drain admittance. It then runs the compiled model at small signal, with no cubic term, as a three-port from 0.1 to 20 GHz in both modes. It prints the model's ``sds21_db``, ``imbalance_db`` and ``phase_error_deg``, its parameters as ``model_*``, and the sum of the block gains against the whole circuit's Sds21 from ``benches/sparam.spice`` (``block_sum_error_db``), and the same figures of low gain with the prefix ``lowgain_`` (``lowgain_sds21_db``, ``lowgain_model_lna_gain_db``, ``lowgain_block_sum_error_db`` and so on). The low-gain comparison reads ``lowgain_sds21_db`` of the whole circuit's own low-gain run. It takes about 6 s at typ.
 
-``model`` runs the same block benches, the whole circuit's S-parameters and both passes of the harmonic deck, each pass in its own ngspice run beside the other. The model then runs with two tones of -35 dBm at 5.18 and 5.22 GHz in each mode, settled for 10 ns and taken over 50 ns, and ``measure/twotone.py`` gives ``iip3_dbm`` and ``lowgain_iip3_dbm``, each the worse of the two sides. ``gain_error_db`` and ``lowgain_gain_error_db`` are abs(model - transistors) of Sds21 at 5.2 GHz. The model takes nothing from the whole-circuit run that it is compared with. The harmonic deck sets the length. On the schematic the bench took 6 min 43 s at typ and 7 min 4 s at fast_cold, most of it in the low-gain pass.
+``model`` runs the same block benches, the whole circuit's S-parameters and both passes of the harmonic deck, each pass in its own ngspice run beside the other. The model then runs with two tones of -35 dBm at 5.18 and 5.22 GHz in each mode, settled for 10 ns and taken over 50 ns, and ``measure/twotone.py`` gives ``iip3_dbm`` and ``lowgain_iip3_dbm``, each the worse of the two sides. ``gain_error_db`` and ``lowgain_gain_error_db`` are abs(model - transistors) of Sds21 at 5.2 GHz. The model takes nothing from the whole-circuit run that it is compared with. The harmonic deck sets the length. On the schematic the bench took 6 min 43 s at typ and 7 min 4 s at fast_cold (``signoff sim signoff/geobal.toml model --schematic``, 2026-12-23), most of it in the low-gain pass.
 
 The high-gain pass runs five levels from -40 to -28 dBm. The low-gain pass runs five levels from -28 to -16 dBm, where the low-gain cubic term is large enough to fit, and then -10, -6, -3 and 0 dBm, which serve only to find where the gain has fallen 1 dB. Both passes run with ``chgtol=1e-12``, which the note on the harmonic passes and the off cascode fingers explains. Both passes also save ``vbin``, so the deck gives the IIP3 of the LNA alone, with the balun as its load, beside that of the whole circuit. The figures of the transistors are:
 
@@ -103,7 +103,7 @@ The agreement row cannot find a slip in the circuit, because the LNA and balun g
 Results
 -------
 
-The model of each corner, from ``signoff run signoff/geobal.toml`` of 2026-12-23 on the extracted cores (``model`` bench):
+The model of each corner in high gain, from ``signoff run signoff/geobal.toml`` of 2026-12-23 with the gain step, on the extracted cores (``model`` bench):
 
 .. list-table::
    :header-rows: 1
@@ -117,41 +117,41 @@ The model of each corner, from ``signoff run signoff/geobal.toml`` of 2026-12-23
      - Model IIP3, low and high side
      - Harmonic fit IIP3
    * - typ
-     - 19.51 dB
+     - 19.25 dB
      - -1.80 dB
-     - 17.714 dB
-     - 17.714 dB
-     - 11.4 /V2, -1.1 deg
-     - -6.59, -6.57 dBm
-     - -6.60 dBm
+     - 17.452 dB
+     - 17.452 dB
+     - 10.1 /V2, -5.6 deg
+     - -6.06, -6.03 dBm
+     - -6.06 dBm
    * - slow_hot
-     - 19.09 dB
+     - 18.78 dB
      - -3.95 dB
-     - 15.141 dB
-     - 15.141 dB
-     - 5.20 /V2, 22.6 deg
-     - -3.18, -3.15 dBm
-     - -3.18 dBm
+     - 14.834 dB
+     - 14.834 dB
+     - 4.24 /V2, 18.7 deg
+     - -2.30, -2.27 dBm
+     - -2.29 dBm
    * - slow_cold
-     - 19.07 dB
+     - 18.86 dB
      - -1.84 dB
-     - 17.228 dB
-     - 17.228 dB
-     - 15.3 /V2, 13.6 deg
-     - -7.86, -7.83 dBm
-     - -7.87 dBm
+     - 17.016 dB
+     - 17.016 dB
+     - 13.6 /V2, 15.2 deg
+     - -7.36, -7.33 dBm
+     - -7.37 dBm
    * - fast_cold
-     - 19.56 dB
+     - 19.31 dB
      - 0.56 dB
-     - 20.117 dB
-     - 20.117 dB
-     - 16.1 /V2, -30.3 deg
-     - -8.07, -8.06 dBm
-     - -8.10 dBm
+     - 19.871 dB
+     - 19.871 dB
+     - 15.1 /V2, -37.1 deg
+     - -7.79, -7.77 dBm
+     - -7.81 dBm
 
-The model's Sds21 equals the transistors' within 5e-8 dB at every corner, and so does the sum of the block gains. That is expected, because the LNA bench holds the balun as its load and ``vbin`` separates the two blocks, so the agreement row shows that the model carries the block figures faithfully rather than that it predicts them. The cubic term has a positive real part at every corner, so the gain rises slightly with level over the fitted range (0.02 to 0.08 dB at -28 dBm). The two-tone IIP3 of the model lies within 0.03 dB of the fit, and its worst corner is fast_cold at -8.07 dBm against the limit of -15 dBm.
+The model's Sds21 equals the transistors' within 1e-7 dB at every corner, and so does the sum of the block gains. That is expected, because the LNA bench holds the balun as its load and ``vbin`` separates the two blocks, so the agreement row shows that the model carries the block figures faithfully rather than that it predicts them. The cubic term has a positive real part at every corner, so the gain rises slightly with level over the fitted range (0.02 to 0.07 dB at -28 dBm). The two-tone IIP3 of the model lies within 0.03 dB of the fit, and its worst corner is fast_cold at -7.79 dBm against the limit of -15 dBm.
 
-Low gain was run at typ and fast_cold on the schematic with ``signoff sim signoff/geobal.toml model --schematic``, fast_cold being the corner of the least high-gain IIP3. The schematic's high-gain IIP3 there is -3.95 and -5.85 dBm.
+The low-gain set of each corner, from the same run:
 
 .. list-table::
    :header-rows: 1
@@ -166,24 +166,42 @@ Low gain was run at typ and fast_cold on the schematic with ``signoff sim signof
      - Gain at -16 dBm less -28 dBm
      - 1 dB fall
    * - typ
-     - 5.68 dB
-     - 4.446 dB
-     - 0.97 /V2, 157.9 deg
-     - 4.13 dBm
-     - 4.13 dBm, 0.21 dB
-     - -5.20, 3.61 dBm
-     - -0.073 dB
-     - -4.6 dBm
+     - 6.57 dB
+     - 4.767 dB
+     - 0.917 /V2, 173.2 deg
+     - 4.35 dBm
+     - 4.36 dBm, 0.20 dB
+     - -7.18, 2.30 dBm
+     - -0.075 dB
+     - -6.4 dBm
+   * - slow_hot
+     - 6.29 dB
+     - 2.343 dB
+     - 1.82 /V2, 177.4 deg
+     - 1.36 dBm
+     - 1.37 dBm, 0.08 dB
+     - -4.82, 0.71 dBm
+     - -0.150 dB
+     - -8.4 dBm
+   * - slow_cold
+     - 6.42 dB
+     - 4.581 dB
+     - 1.54 /V2, -175.7 deg
+     - 2.10 dBm
+     - 2.11 dBm, 0.20 dB
+     - -6.13, 0.69 dBm
+     - -0.126 dB
+     - -8.2 dBm
    * - fast_cold
-     - 5.74 dB
-     - 6.815 dB
-     - 0.86 /V2, -173.7 deg
-     - 4.63 dBm
-     - 4.63 dBm, 0.49 dB
-     - -8.55, 2.92 dBm
-     - -0.070 dB
-     - -5.6 dBm
+     - 6.42 dB
+     - 6.984 dB
+     - 0.909 /V2, -165.0 deg
+     - 4.39 dBm
+     - 4.39 dBm, 0.27 dB
+     - -9.90, 1.56 dBm
+     - -0.072 dB
+     - -7.5 dBm
 
-The balun gain, imbalance and phase error are the same in both modes to the printed digits, because the balun's transfer from ``vbin`` does not depend on the drain admittance that drives it. The low-gain cubic term compresses at both corners, while the high-gain term expands at both. In low gain the LNA alone sets most of the IIP3, and its IIP3 is 9 to 12 dB higher than in high gain. That points to its drain swing, 12 dB smaller in low gain, as the main source of its nonlinearity in high gain.
+The balun gain, imbalance and phase error are the same in both modes to the printed digits, because the balun's transfer from ``vbin`` does not depend on the drain admittance that drives it. The low-gain cubic term compresses at every corner, while the high-gain term expands. In low gain the LNA alone sets most of the IIP3, and its IIP3 is 5.5 to 11.5 dB higher than in high gain. That points to its drain swing, 12 dB smaller in low gain, as the main source of its nonlinearity in high gain. In high gain the LNA alone has a lower IIP3 than the whole circuit at every corner but slow_cold, so there the cubic terms of the two stages partly cancel.
 
-The model holds only the weak nonlinearity of the fitted range. It does not show the compression of the balun near -22 dBm, where the swing on ``vbin`` reaches the overdrive of MB2, so it is not valid above about -22 dBm for one tone, or -28 dBm a tone for two equal tones. In low gain the fitted range ends at -16 dBm, and the gain of the transistors has fallen 1 dB near -5 dBm (``lowgain_limit_dbm``), which the model does not show.
+The model holds only the weak nonlinearity of the fitted range. It does not show the compression of the balun near -22 dBm, where the swing on ``vbin`` reaches the overdrive of MB2, so it is not valid above about -22 dBm for one tone, or -28 dBm a tone for two equal tones. In low gain the fitted range ends at -16 dBm, and the gain of the transistors has fallen 1 dB at -6.4 to -8.4 dBm (``lowgain_limit_dbm``), which the model does not show.

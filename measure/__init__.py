@@ -19,6 +19,11 @@ def decibels(ratio):
     return 20.0 * np.log10(np.maximum(np.abs(ratio), 1e-15))
 
 
+def power_dbm(amplitude, source_ohms=50.0):
+    """Available power of a source of this EMF amplitude, 50 ohm unless given."""
+    return 10.0 * np.log10(np.asarray(amplitude) ** 2 / (8.0 * source_ohms) / 1e-3)
+
+
 def run_directory(argv):
     if not argv:
         directory = os.environ.get("SIGNOFF_DIR", "")

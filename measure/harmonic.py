@@ -5,13 +5,12 @@ import os
 
 import numpy as np
 
-from measure import MeasureError, decibels, main, progress
+from measure import MeasureError, decibels, main, power_dbm, progress
 from measure.ngdata import read
 from measure.tone import FUNDAMENTAL, check_window, gain, load, phasor
 
 LEVELS = 5
 LOWGAIN_LEVELS = 9
-SOURCE_OHMS = 50.0
 LIMIT_DROP_DB = 1.0
 LNA_VECTORS = ["v(emf)", "v(xdut.vbin)"]
 
@@ -40,13 +39,7 @@ def intercept_dbm(cubic_magnitude):
     """Available input power in dBm at which |c| A^2 reaches 1."""
     if cubic_magnitude == 0:
         return np.inf
-    amplitude_squared = 1.0 / cubic_magnitude
-    return 10.0 * np.log10(amplitude_squared / (8.0 * SOURCE_OHMS) / 1e-3)
-
-
-def power_dbm(amplitude):
-    """Available power of a 50 ohm source of this EMF amplitude."""
-    return 10.0 * np.log10(np.asarray(amplitude) ** 2 / (8.0 * SOURCE_OHMS) / 1e-3)
+    return power_dbm(np.sqrt(1.0 / cubic_magnitude))
 
 
 def check_rising(amplitudes, directory, name):

@@ -4,7 +4,7 @@ import os
 
 import numpy as np
 
-from measure import MeasureError, decibels, main, progress
+from measure import MeasureError, decibels, main, power_dbm, progress
 from measure.ngdata import read
 from measure.tone import phasor, uniform_step
 
@@ -12,7 +12,6 @@ VECTORS = ["v(emf)", "v(outp)", "v(outm)"]
 LOWER = 5.18e9
 UPPER = 5.22e9
 SPACING = UPPER - LOWER
-SOURCE_OHMS = 50.0
 MIN_SAMPLES_PER_PERIOD = 20
 TONE_MATCH_DB = 0.1
 EMPTY_MARGIN_DB = 20.0
@@ -31,11 +30,6 @@ def check_window(time, path):
     if 1.0 / (step * highest) < MIN_SAMPLES_PER_PERIOD:
         raise MeasureError("%s: %.1f samples per period of %.4g GHz, need at least %d"
                            % (path, 1.0 / (step * highest), highest / 1e9, MIN_SAMPLES_PER_PERIOD))
-
-
-def power_dbm(amplitude):
-    """Available power of a 50 ohm source of this EMF amplitude."""
-    return 10.0 * np.log10(amplitude ** 2 / (8.0 * SOURCE_OHMS) / 1e-3)
 
 
 def intercept(time, emf, differential, path):

@@ -138,15 +138,19 @@ def read_values(path):
     return values
 
 
-def printed_figures(directory):
-    """Figures that a run printed as "name = number", from post.log and run.log."""
+def printed_figures(directory, logs=("run.log", "post.log")):
+    """Figures that a run printed as "name = number", from its logs."""
     figures = {}
-    for name in ("run.log", "post.log"):
+    for name in logs:
         path = directory / name
         if path.is_file():
+            printed = set()
             for line in path.read_text(errors="replace").splitlines():
                 match = PRINTED.match(line)
                 if match:
+                    if match[1] in printed:
+                        raise DatasheetError("%s prints %s twice" % (path, match[1]))
+                    printed.add(match[1])
                     try:
                         figures[match[1]] = float(match[2])
                     except ValueError:
@@ -159,16 +163,12 @@ def command_figure(folder, bench, corner, name):
     path = folder / "spec" / bench / corner / "command.log"
     if not path.is_file():
         raise DatasheetError("no %s" % path)
-    found = [line for line in path.read_text(errors="replace").splitlines() if line.startswith(name + " = ")]
-    if len(found) != 1:
-        raise DatasheetError("%s prints %s %d times, expected once" % (path, name, len(found)))
-    try:
-        value = float(found[0].split(" = ", 1)[1])
-    except ValueError:
-        raise DatasheetError("%s: garbled figure line %r" % (path, found[0]))
-    if not math.isfinite(value):
+    figures = printed_figures(path.parent, ("command.log",))
+    if name not in figures:
+        raise DatasheetError("%s prints no %s" % (path, name))
+    if not math.isfinite(figures[name]):
         raise DatasheetError("%s: %s is not finite" % (path, name))
-    return value
+    return figures[name]
 
 
 def lowgain_limit_text(config, folder):

@@ -401,7 +401,7 @@ def test_lowgain_limit_is_least_corner(tmp_path, levels, text):
 
 
 @pytest.mark.parametrize("fault, message", [
-    ("missing", "no "), ("twice", "2 times"), ("garbled", "garbled"), ("absent", "0 times")])
+    ("missing", "no "), ("twice", "twice"), ("garbled", "garbled"), ("absent", "prints no")])
 def test_lowgain_limit_bad_log_fails(tmp_path, fault, message):
     folder = write_run(tmp_path, GOOD)
     write_curves(folder)

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from conftest import error_line
+import measure
 from measure import harmonic
 from wrdata import OMEGA, WINDOW, write, write_tran
 
@@ -257,3 +258,11 @@ def test_lna_levels_out_of_order_fail(tmp_path):
     write_lna(tmp_path, polynomial(1.0, 0.0, -20.0, 2.0), amplitudes=AMPLITUDES[[1, 0, 2, 3, 4]])
     with pytest.raises(harmonic.MeasureError, match="lna_2.dat.*not above"):
         harmonic.lna_iip3_dbm(str(tmp_path), harmonic.LEVELS)
+
+
+# Available power of the 50 ohm source, as the benches set their levels
+@pytest.mark.parametrize("amplitude, dbm", [(6.3246e-3, -40.0), (25.179e-3, -28.0), (0.63246, 0.0),
+                                            (2 * 0.63246, 6.0206)])
+def test_power_of_the_source(amplitude, dbm):
+    assert float(measure.power_dbm(amplitude)) == pytest.approx(dbm, abs=1e-3)
+    assert float(measure.power_dbm(amplitude, source_ohms=100.0)) == pytest.approx(dbm - 3.0103, abs=1e-3)

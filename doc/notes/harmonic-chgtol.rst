@@ -11,7 +11,7 @@ The split cascode brought it. The high-gain level at -40 dBm, run for 3 ns at fa
 Fix
 ---
 
-Both passes set ``chgtol=1e-12`` after every ``reset`` (an option given once before the loop did not survive the first ``reset``, as the point count showed). Each window then holds 2501 points up to -10 dBm. The table compares the fitted figures with the default run of the same corner.
+Both passes set ``chgtol=1e-12``. It was first given as the ``option`` command in the ``.control`` block, which the first ``reset`` dropped, as the point count showed, so it was repeated after every ``reset``. It is now an ``.options`` card in the netlist, as in the other transient decks, which holds across ``reset``: on the extraction at typ, in a run of the deck by hand with the first three low-gain levels, every window held 2501 points, against 7976 for the first level of the same deck without the card. Each window then holds 2501 points up to -10 dBm. The table compares the fitted figures with the default run of the same corner.
 
 .. list-table::
    :header-rows: 1

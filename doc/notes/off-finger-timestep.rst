@@ -1,7 +1,7 @@
 Time step held down by the off cascode fingers
 ==============================================
 
-After the cascode was split, the ``bias`` bench took 10 min 11 s at typ on the schematic, against 17.4 s before, and printed the same figures to five digits. Its transient from power-up had 86,728 time points where it had 3,157.
+After the cascode was split, the ``bias`` bench took 10 min 11 s at typ on the schematic (``signoff sim signoff/geobal.toml bias --corner typ --schematic --samples 0``, 2026-12-23), against 17.4 s before, and printed the same figures to five digits. Its transient from power-up had 86,728 time points where it had 3,157.
 
 Cause
 -----
@@ -11,4 +11,4 @@ The RF model of ``sg13_lv_nmos`` (``rfmode=1``) is the non-quasi-static PSP, wit
 Fix
 ---
 
-Every transient deck of the whole circuit sets ``chgtol=1e-12``: ``bias``, ``supply``, ``tran`` and the two-tone deck as ``.options`` in the netlist, ``step`` likewise, and the harmonic deck after each ``reset`` (the notes on the stalled gain-step transient and on the harmonic passes). With it the ``bias`` deck ran in 26 s, and every printed figure agreed with the slow run in every printed digit. Raising ``trtol`` from 7 to 30 had the same effect on this deck, but not on the gain-step transient at slow_cold, which sets the same charge tolerance. The RF transients are not saved by their 1 ps step limit: ``tran`` at fast_cold on the extraction had not finished after 6 minutes with the default tolerance, against under a minute before the split.
+Every transient deck of the whole circuit (``bias``, ``supply``, ``tran``, ``step``, the harmonic deck and the two-tone deck) sets ``.options chgtol=1e-12`` in its netlist (the notes on the stalled gain-step transient and on the harmonic passes). With it the ``bias`` deck ran in 26 s, and every printed figure agreed with the slow run in every printed digit. Raising ``trtol`` from 7 to 30 had the same effect on this deck, but not on the gain-step transient at slow_cold, which sets the same charge tolerance. The RF transients are not saved by their 1 ps step limit: ``tran`` at fast_cold on the extraction had not finished after 6 minutes with the default tolerance, against under a minute before the split.

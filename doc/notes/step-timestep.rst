@@ -11,7 +11,7 @@ The cause is the one in the note on the time step held down by the off cascode f
 Fix
 ---
 
-The bench sets ``.option chgtol=1e-12``, and the 100 ps limit then sets the step. The lines of the gain step, 1 kohm into 3 pF on ``casc_hi`` and ``casc_lo``, have time constants of about 3 ns, which 100 ps resolves. A larger ``trtol`` is no fix for this bench, because it failed at slow_cold:
+The bench sets ``.options chgtol=1e-12``, and the 100 ps limit then sets the step. The lines of the gain step, 1 kohm into 3 pF on ``casc_hi`` and ``casc_lo``, have time constants of about 3 ns, which 100 ps resolves. A larger ``trtol`` is no fix for this bench, because it failed at slow_cold:
 
 .. list-table::
    :header-rows: 1

@@ -93,7 +93,7 @@ The table puts both side by side at every corner. The probe margins come from a 
 | slow_cold | 0.149 V | 0.524 V | 0.911 V | 0.908 V | 0.307 V | 0.344 V | 0.176 V | 11.52 % | 7.47 mV | 4.87 mV | 0.961 V |
 | fast_cold | 0.404 V | 0.440 V | 1.136 V | 1.132 V | 0.629 V | 0.662 V | 0.490 V | 6.80 % | 4.49 mV | 3.30 mV | 1.195 V |
 
-On the schematic the new figures at each corner agree with the extracted ones within 0.05 percentage points and 0.01 mV, because extraction adds only capacitance. The cascode M2 is not watched by the step, since its drain-source voltage does not move with the supply.
+On the schematic the new figures at each corner agree with the extracted ones within 0.05 percentage points and 0.01 mV, because extraction adds only capacitance. The cascode M2 is not watched by the step, since its drain-source voltage does not move with the supply. The sign-off run with the gain step gives the same new figures at every corner, to the printed digit.
 
 The fitted IIP3 of the transistors (the harmonic deck inside the `model` bench, complex cubic term) lies between -7.81 dBm (fast_cold) and -2.29 dBm (slow_hot) on the extraction. It is a stretch row of the project, because the specification judges IIP3 on the model, whose two-tone IIP3 lies within 0.03 dB of the fit at every corner. The spread of the fit over any three of the five levels is at most 0.70 dB (fast_cold). The harmonic deck now sets a looser charge tolerance, which moved the fitted IIP3 by up to 0.05 dB on the schematic (the note on the harmonic passes and the off cascode fingers). A two-tone run on the extracted transistors at -40 dBm per tone, made before the cascode was split, gave -6.83 dBm at typ and -8.13 dBm at fast_cold, 0.24 dB and 0.06 dB below the model of that circuit (`doc/twotone.rst`). It was not run again after the split. The model's Sds21 equals that of the transistors because its LNA and balun gains are measured in place. The model, its benches and its limits are described in `doc/model.rst`.
 
