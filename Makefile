@@ -3,9 +3,9 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise tran supply bias step model_gain model
-DRAWN := lna balun bias
+DRAWN := lna balun bias outcouple
 
-.PHONY: all typical plots test deps model pytest layout signoff pending crossings mismatch300 compare twotone layout-png datasheet clean
+.PHONY: all typical plots test deps model pytest layout signoff pending crossings mismatch300 compare twotone layout-png datasheet touchstone clean
 
 all: typical
 
@@ -93,11 +93,15 @@ datasheet: model
 	worst=$$($(PYTHON) scripts/twotone_table.py --worst $(or $(DATASHEET_RUN),build/signoff/geobal)/spec/values.csv) && \
 	$(PYTHON) scripts/model_curves.py $(or $(DATASHEET_RUN),build/signoff/geobal) doc/datasheet_model.png typ $$worst
 
+# Touchstone files of each corner and gain mode from a finished sign-off run (TOUCHSTONE_RUN=FOLDER for another run)
+touchstone:
+	$(PYTHON) scripts/touchstone.py $(or $(TOUCHSTONE_RUN),build/signoff/geobal) build/touchstone
+
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: deps model pytest layout signoff pending
+test: deps model pytest layout signoff touchstone pending
 
 clean:
 	rm -rf build

@@ -22,9 +22,10 @@ rnorton drain vdd {rnorton}
 cnorton drain vdd {cnorton}
 xload drain vdd 0 lna_load
 
-* balun, tail and output l-sections
+* balun, tail, drain feeds and output coupling
 xdut drain vbin dp dm vbal 0 balun
-xbalunload vbin dp dm outp outm vdd 0 balun_load
+xbalunload vbin dp dm vdd 0 balun_load
+xcouple dp dm outp outm 0 outcouple
 rloadp outp 0 50
 rloadm outm 0 50
 

@@ -25,7 +25,7 @@ xdut rfin outp outm iref lowgain vdd 0 geobal
 * Read the branch currents in the loss resistors of the inductors, which stay schematic,
 * because the extraction renames every device inside the drawn cores.
 save xdut.vb xdut.vbal xdut.dp xdut.dm xdut.vbin
-save @r.xdut.xload.xld.r1[i] @r.xdut.xbalunload.xmatchp.xlsh.r1[i] @r.xdut.xbalunload.xmatchm.xlsh.r1[i]
+save @r.xdut.xload.xld.r1[i] @r.xdut.xbalunload.xlbp.r1[i] @r.xdut.xbalunload.xlbm.r1[i]
 tran 2n 6u uic
 
 * levels before and after the step
@@ -35,10 +35,10 @@ meas tran vbal_hi avg xdut.vbal from=2.8u to=3u
 meas tran vbal_lo avg xdut.vbal from=5.8u to=6u
 meas tran ilna_hi avg @r.xdut.xload.xld.r1[i] from=2.8u to=3u
 meas tran ilna_lo avg @r.xdut.xload.xld.r1[i] from=5.8u to=6u
-meas tran imb1_hi avg @r.xdut.xbalunload.xmatchp.xlsh.r1[i] from=2.8u to=3u
-meas tran imb1_lo avg @r.xdut.xbalunload.xmatchp.xlsh.r1[i] from=5.8u to=6u
-meas tran imb2_hi avg @r.xdut.xbalunload.xmatchm.xlsh.r1[i] from=2.8u to=3u
-meas tran imb2_lo avg @r.xdut.xbalunload.xmatchm.xlsh.r1[i] from=5.8u to=6u
+meas tran imb1_hi avg @r.xdut.xbalunload.xlbp.r1[i] from=2.8u to=3u
+meas tran imb1_lo avg @r.xdut.xbalunload.xlbp.r1[i] from=5.8u to=6u
+meas tran imb2_hi avg @r.xdut.xbalunload.xlbm.r1[i] from=2.8u to=3u
+meas tran imb2_lo avg @r.xdut.xbalunload.xlbm.r1[i] from=5.8u to=6u
 meas tran vds_mb1_lo avg xdut.dp from=5.8u to=6u
 meas tran vdm_lo avg xdut.dm from=5.8u to=6u
 meas tran vbin_lo avg xdut.vbin from=5.8u to=6u

@@ -26,7 +26,8 @@ xinput rfin gate src 0 lna_input
 xdut gate src drain vb lowgain vdd 0 lna
 xload drain vdd 0 lna_load
 xbalun drain vbin dp dm vbal 0 balun
-xbalunload vbin dp dm outp outm vdd 0 balun_load
+xbalunload vbin dp dm vdd 0 balun_load
+xcouple dp dm outp outm 0 outcouple
 
 .control
 ac lin 1 5.2G 5.2G

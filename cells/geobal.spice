@@ -2,8 +2,8 @@
 
 .include lna.spice
 .include balun.spice
-.include outmatch.spice
 .include bias.spice
+.include outcouple.spice
 
 * lna input network
 .subckt lna_input rfin gate src vss
@@ -20,11 +20,11 @@ xld vdd drain ind_q10 l=3.42n ; with Cc and Lt, puts the gain peak at 5.25 GHz o
 xwdrain drain vss cparasitic c=20f
 .ends lna_load
 
-* balun tail and output l-sections
-.subckt balun_load vbin dp dm outp outm vdd vss
+* balun tail and drain feeds
+.subckt balun_load vbin dp dm vdd vss
 xlt vbin vss ind_q10 l=5.95n ; DC return of MB2, tunes out the capacitance on vbin
-xmatchp dp outp vdd vss outmatch lsh=2.65n cw=17.5u cl=17.5u ; less L than outm, for the two extra fingers on dp
-xmatchm dm outm vdd vss outmatch lsh=3.16n cw=15.7u cl=15.7u ; tuned apart from outp for balance at slow_cold
+xlbp vdd dp ind_q10 l=2.65n ; less L than Lbm, for the two extra fingers on dp
+xlbm vdd dm ind_q10 l=3.16n ; tuned apart from Lbp for balance at slow_cold
 xwvbin vbin vss cparasitic c=20f
 xwdp dp vss cparasitic c=20f
 xwdm dm vss cparasitic c=20f
@@ -36,6 +36,7 @@ xinput rfin gate src vss lna_input
 xlna gate src drain vb lowgain vdd vss lna
 xload drain vdd vss lna_load
 xbalun drain vbin dp dm vbal vss balun
-xbalunload vbin dp dm outp outm vdd vss balun_load
+xbalunload vbin dp dm vdd vss balun_load
+xcouple dp dm outp outm vss outcouple
 xbias iref vb vbal vdd vss bias
 .ends geobal
