@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam noise tran supply bias step model_gain model
+BENCHES := sparam noise tran supply bias step standby model_gain model
 DRAWN := lna balun bias outcouple
 
 .PHONY: all typical plots test deps model pytest layout signoff pending crossings mismatch300 compare twotone layout-png datasheet touchstone clean

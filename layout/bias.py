@@ -26,6 +26,7 @@ LNA_DIODE = (24.0, 6.0)
 BALUN_DIODE = (30.5, 5.0)
 CAP_Y = -23.6
 CAP_VB_X, CAP_VBAL_X = -5.0, 17.0
+BLEED = (-5.2, -1.0)
 
 # vertical wires, centre x
 VBAL_BUS = 11.65
@@ -34,6 +35,7 @@ NMOS_VSS = 22.55
 VB_DROP = 23.55
 DIODE_VSS = 29.55
 VBAL_LINE = 36.75
+PG_DROP = 1.5
 
 # horizontal wires, centre y
 VB_TRACK = 16.8
@@ -63,9 +65,9 @@ def label(name, text, x, y):
     top.shapes(layout.layer(*LAYERS[name])).insert(db.DText(text, x, y))
 
 
-def place(pcell, x, y, **params):
+def place(pcell, x, y, turn=db.DTrans.R0, **params):
     cell = layout.create_cell(pcell, "SG13_dev", params)
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y) * turn))
 
 
 def via(bottom, top_layer, x, y, columns=1, rows=1):
@@ -103,6 +105,10 @@ place("rfnmos", *BALUN_DIODE, w="12u", l="0.3u", ng="4", guard_ring="No")
 # place the line decoupling
 place("cmim", CAP_VB_X, CAP_Y, w="20u", l="20u")
 place("cmim", CAP_VBAL_X, CAP_Y, w="20u", l="20u")
+
+# place the bleed under the plates, turned a quarter so that both ends lie on the west side
+# Its 34 strips run east from the origin, with the pg end at the top and the vdd end at the bottom.
+place("rppd", *BLEED, turn=db.DTrans.R270, w="0.5u", l="42u", b="33")
 
 print("drawing the substrate ring")
 
@@ -208,6 +214,23 @@ via("Metal1", "Metal2", DIODE_VSS, RING_TOP, columns=2)
 bar("Metal2", VBAL_LINE, CAP_TAP, VBAL_TRACK)
 via("Metal2", "Metal3", VBAL_LINE, VBAL_TRACK, columns=2)
 label("Metal2.label", "vbal", VBAL_LINE, 12.0)
+
+print("wiring the bleed")
+
+# run pg from the top end to the bottom of the pmos gate ring
+bx, by = BLEED
+via("Metal1", "Metal2", bx - 0.28, by - 0.25)
+rect("Metal2", bx - 0.43, by - 0.4, PG_DROP + 0.15, by - 0.1)
+bar("Metal2", PG_DROP, by - 0.4, 1.29, width=0.3)
+via("Metal1", "Metal2", PG_DROP, 1.14)
+
+# take the bottom end up the west side to the vdd bar
+# The Metal2 of a single via stack is below the minimum area (M2.d), so it gets a pad.
+via("Metal1", "Metal3", bx - 0.41, by - 22.69)
+rect("Metal2", bx - 0.56, by - 22.94, bx - 0.26, by - 22.44)
+bar("Metal3", bx - 0.41, by - 22.69, 0.62, width=0.3)
+rect("Metal3", bx - 0.56, 0.32, px + 0.62, 0.62)
+via("Metal2", "Metal3", px + 0.47, 0.47)
 
 print("wiring the decoupling")
 

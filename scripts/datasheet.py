@@ -26,6 +26,7 @@ from measure import MeasureError, decibels  # noqa: E402
 from measure.ngdata import read, span  # noqa: E402
 from measure.noise import VECTORS as NOISE_VECTORS, noise_figure  # noqa: E402
 from measure.sparam import BAND, CENTRE, balance, input_to_differential, load, mixed_mode, mu  # noqa: E402
+from measure.standby import CURRENTS as STANDBY_CURRENTS, EDGE, STOP, VECTORS as STANDBY_VECTORS, WAKE  # noqa: E402
 from measure.step import VECTORS as STEP_VECTORS  # noqa: E402
 
 MODEL_BENCHES = ("model", "model_gain")
@@ -33,7 +34,7 @@ HEADER = ["row", "where", "value", "unit", "netlist"]
 PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
 PRINTED = re.compile(r"^(\w+) = (\S+)$")
 FORMATS = {"dB": "%.2f", "dBm": "%.1f", "deg": "%.2f", "mA": "%.2f", "%": "%.1f", "mV": "%.2f",
-           "V": "%.3f", "": "%.4f"}
+           "V": "%.3f", "uA": "%.3f", "us": "%.3f", "": "%.4f"}
 BALANCE_SPAN = (4.2e9, 6.2e9)
 MU_CORNER = "fast_cold"
 DPI = 100
@@ -177,6 +178,26 @@ def lowgain_limit_text(config, folder):
               for corner in config["corners"]}
     least = min(levels, key=levels.get)
     return "%.1f dBm at typ and %.1f dBm at %s, the least of the corners" % (levels["typ"], levels[least], least)
+
+
+def standby_tail_table(config, folder):
+    """Supply current after iref stops, and the wake-up, at every corner from the standby bench."""
+    names = ["idd_1us_ua", "idd_5us_ua", "idd_20us_ua", "standby_ua", "wake_us"]
+    body = []
+    for corner in [corner["name"] for corner in config["corners"]]:
+        directory = folder / "spec" / "standby" / corner
+        figures = printed_figures(directory)
+        cells = [corner]
+        for prefix in ("", "lowgain_"):
+            for name in names:
+                if prefix + name not in figures:
+                    raise DatasheetError("%s prints no %s" % (directory, prefix + name))
+        for name in names:
+            high, low = figures[name], figures["lowgain_" + name]
+            cells.append("%.3f" % max(high, low))
+        body.append(cells)
+    header = ["Corner", "1 us (uA)", "5 us (uA)", "20 us (uA)", "50 us (uA)", "Wake-up (us)"]
+    return markdown(header, body)
 
 
 # Rows
@@ -378,6 +399,12 @@ def step_file(folder, where):
     return time, drive, mid, current
 
 
+def standby_file(folder, where, name="standby.dat"):
+    path = folder / "spec" / "standby" / where / name
+    time, vectors = guarded(read, str(path), STANDBY_VECTORS)
+    return time, dict(zip(STANDBY_VECTORS, vectors))
+
+
 def noise_file(folder, where):
     path = folder / "spec" / "noise" / where / "noise.dat"
     frequency, (inoise, _) = guarded(read, str(path), NOISE_VECTORS)
@@ -499,6 +526,43 @@ def plot_step(folder, corners, path, label):
     save(figure, path, label + ", bench step", label)
 
 
+def plot_standby(folder, corners, path, label):
+    figure, (tail_axis, wake_axis) = plt.subplots(1, 2, figsize=(6, 3.2))
+    for corner in corners:
+        time, vectors = standby_file(folder, corner)
+        colour = COLOURS.get(corner)
+
+        # draw the supply current after iref stops
+        points = np.nonzero((time > STOP + EDGE) & (time < WAKE))[0]
+        tail_axis.loglog((time[points] - STOP) * 1e6, vectors["idd"][points] * 1e6, color=colour,
+                         linewidth=1, label=corner)
+
+        # draw each branch current after iref returns, against its final value
+        points = span(time, WAKE, time[-1])
+        for index, (name, _) in enumerate(STANDBY_CURRENTS):
+            current = vectors[name][points]
+            final = np.mean(current[-10:])
+            wake_axis.plot((time[points] - WAKE) * 1e6, current / final, color=colour, linewidth=1,
+                           linestyle=("-", "--", ":", "-.")[index],
+                           label=(corner if index == 0 else None))
+    tail_axis.axhline(1.0, color="black", linewidth=0.8)
+    tail_axis.axvline(50.0, color="0.5", linewidth=0.8)
+    tail_axis.set_xlabel("time after iref stops (us)")
+    tail_axis.set_ylabel("supply current (uA)")
+    tail_axis.set_title("Standby, high gain", fontsize=10)
+    tail_axis.legend(fontsize=7)
+    wake_axis.axvline(1.0, color="black", linewidth=0.8)
+    wake_axis.set_xlim(0, 2)
+    wake_axis.set_ylim(0, 1.1)
+    wake_axis.set_xlabel("time after iref returns (us)")
+    wake_axis.set_ylabel("current / final")
+    wake_axis.set_title("Wake-up, Ld solid, Lt dashed,\nLbp dotted, Lbm dash-dot", fontsize=8)
+    for axis in (tail_axis, wake_axis):
+        axis.grid(True, alpha=0.3, which="both")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    save(figure, path, label + ", bench standby", label)
+
+
 def balance_curves(frequency, s, path):
     pairs = [guarded(balance, s[index, 1, 0], s[index, 2, 0], path) for index in range(frequency.size)]
     return np.array(pairs).T
@@ -591,6 +655,7 @@ def curves(config, folder, output, label):
     plot_mu(folder, MU_CORNER, limit_of(config, "mu", "min"), output / "datasheet_mu.png", label)
     plot_modes(folder, corners, output / "datasheet_modes.png", label)
     plot_step(folder, corners, output / "datasheet_step.png", label)
+    plot_standby(folder, corners, output / "datasheet_standby.png", label)
 
 
 # Datasheet
@@ -631,6 +696,7 @@ def build(folder, template, output, config_path=None):
         "corner_figures": corner_figures_table(config, values),
         "corners": corners_table(config),
         "lowgain_limit": lowgain_limit_text(config, folder),
+        "standby_tail": standby_tail_table(config, folder),
     }
     text = fill(template.read_text(), fields, template)
 

@@ -98,6 +98,27 @@ def write_curves(folder, samples=3):
         directory.mkdir(parents=True, exist_ok=True)
         write(str(directory / "step.dat"), time, [drive, np.full(time.shape, 0.5), current])
 
+    # standby with a 1/t tail and a 0.2 us wake-up
+    time = np.linspace(0, 56e-6, 5601)
+    iref = np.where((time > 1.005e-6) & (time < 51.005e-6), 0.0, 50e-6)
+    idd = np.where(time < 1e-6, 6e-3, 2e-6 / np.maximum(time - 1e-6, 1e-9) * 1e-6 + 0.3e-6)
+    woken = 1 - np.exp(-np.maximum(time - 51e-6, 0) / 0.2e-6)
+    branch = [level * np.where(time < 1e-6, 1.0, np.where(time < 51e-6, 0.0, woken)) for level in (3.8e-3, 0.8e-3, 1.1e-3, 0.8e-3)]
+    for corner in CORNERS:
+        directory = folder / "spec" / "standby" / corner
+        directory.mkdir(parents=True, exist_ok=True)
+        write(str(directory / "standby.dat"), time, [np.zeros(time.shape), iref, idd] + branch)
+    write_standby_figures(folder)
+
+
+def write_standby_figures(folder, high=(28.7, 5.62, 1.9, 0.56, 0.372), low=(28.6, 5.61, 1.8, 0.55, 0.371)):
+    names = ["idd_1us_ua", "idd_5us_ua", "idd_20us_ua", "standby_ua", "wake_us"]
+    for corner in CORNERS:
+        lines = ["standby: reading"]
+        lines += ["%s = %s" % (name, value) for name, value in zip(names, high)]
+        lines += ["lowgain_%s = %s" % (name, value) for name, value in zip(names, low)]
+        (folder / "spec" / "standby" / corner / "post.log").write_text("\n".join(lines) + "\n")
+
 
 def write_limits(folder, levels, name="lowgain_limit_dbm"):
     for corner, level in zip(CORNERS, levels):
@@ -335,7 +356,7 @@ def test_datasheet_and_curves_are_written(tmp_path):
     assert "| slow_cold | ss | 1.08 V | -40 C | wcs |" in text
     assert "| sds21 | dB | 17.70 | 15.10 | 17.20 | 20.10 |" in text
     assert "{{" not in text
-    for name in ("sparam", "nf", "balance", "mu", "modes", "step"):
+    for name in ("sparam", "nf", "balance", "mu", "modes", "step", "standby"):
         path = tmp_path / "doc" / ("datasheet_%s.png" % name)
         width, height = png_size(path)
         assert width <= 600 and height <= 500
@@ -344,7 +365,7 @@ def test_datasheet_and_curves_are_written(tmp_path):
 
 @pytest.mark.parametrize("broken", ["spec/noise/slow_hot/noise.dat", "spec/sparam/slow_cold_sample_2/sparam.dat",
                                     "spec/sparam/fast_cold/sparam.dat", "spec/sparam/typ/sparam_lowgain.dat",
-                                    "spec/step/slow_cold/step.dat"])
+                                    "spec/step/slow_cold/step.dat", "spec/standby/fast_cold/standby.dat"])
 def test_missing_data_file_fails(tmp_path, broken):
     folder = write_run(tmp_path, GOOD)
     write_curves(folder)
@@ -384,6 +405,36 @@ def test_unknown_placeholder_fails(tmp_path):
 ])
 def test_small_values_stay_visible(unit, value, text):
     assert datasheet.number({"unit": unit}, value) == text
+
+
+# Standby tail, the worse gain mode in both orders
+@pytest.mark.parametrize("high, low, text", [
+    ((28.7, 5.62, 1.9, 0.56, 0.372), (28.6, 5.61, 1.8, 0.55, 0.371), "| typ | 28.700 | 5.620 | 1.900 | 0.560 | 0.372 |"),
+    ((28.6, 5.61, 1.8, 0.55, 0.371), (28.7, 5.62, 1.9, 0.56, 0.372), "| typ | 28.700 | 5.620 | 1.900 | 0.560 | 0.372 |"),
+    ((28.7, 2.5, 1.8, 1.12, 0.2), (14.0, 5.0, 1.9, 0.55, 0.9), "| typ | 28.700 | 5.000 | 1.900 | 1.120 | 0.900 |"),
+])
+def test_standby_tail_takes_worse_mode(tmp_path, high, low, text):
+    print("datasheet test: standby tail, worse of %s and %s" % (high, low))
+    folder = write_run(tmp_path, GOOD)
+    write_curves(folder)
+    write_standby_figures(folder, high, low)
+    assert text in generate(folder, tmp_path / "doc")
+
+
+@pytest.mark.parametrize("fault, message", [("missing", "prints no"), ("garbled", "garbled"), ("absent", "prints no")])
+def test_standby_tail_bad_log_fails(tmp_path, fault, message):
+    folder = write_run(tmp_path, GOOD)
+    write_curves(folder)
+    log = folder / "spec" / "standby" / "slow_hot" / "post.log"
+    if fault == "missing":
+        log.unlink()
+    elif fault == "garbled":
+        log.write_text(log.read_text().replace("wake_us = 0.372", "wake_us = 0.3x"))
+    else:
+        log.write_text("\n".join(line for line in log.read_text().splitlines() if "lowgain_wake_us" not in line))
+    with pytest.raises(SystemExit) as stop:
+        generate(folder, tmp_path / "doc")
+    assert message in str(stop.value) and "slow_hot" in str(stop.value)
 
 
 # Low-gain limit, least over the corners in both orders

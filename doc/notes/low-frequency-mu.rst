@@ -18,3 +18,18 @@ mu at 0.1 GHz, after    1.05142    1.04638    1.04716   1.05745
 Sds21, before           16.545 dB  13.765 dB  15.962 dB 18.966 dB
 Sds21, after            16.447 dB  13.666 dB  15.861 dB 18.872 dB
 ======================= ========== ========== ========= ==========
+
+Second step
+-----------
+
+With 2 kohm the least mu was 1.0464 at slow_hot on the extraction, where the rppd runs high, which leaves less than the 5 percent of margin that the circuit should keep near 0.1 GHz. The bleed resistors moved into the drawn cell ``outcouple`` and were shortened to l = 6 um (about 1.6 kohm at typ). The sweep below was run on the extracted ``lna``, ``balun`` and ``bias`` with ``outcouple`` from its SPICE (``signoff sim signoff/geobal.toml sparam --corner C --samples 0`` on the circuit of commit 36d1751 before its ``outcouple`` layout key was set, 2026-12-23 near 23:50 UTC). l = 6 um is the longest resistor that keeps mu above 1.05 at every corner with some reserve, and it costs 0.033 to 0.035 dB of Sds21.
+
+=========== ========================== ========================== ========================== ==========================
+Bleed l     typ                        slow_hot                   slow_cold                  fast_cold
+=========== ========================== ========================== ========================== ==========================
+7.5 um      mu 1.0514, Sds21 17.452 dB mu 1.0464, Sds21 14.834 dB mu 1.0472, Sds21 17.016 dB mu 1.0575, Sds21 19.871 dB
+6.5 um      mu 1.0592, Sds21 17.431 dB mu 1.0534, Sds21 14.814 dB mu 1.0543, Sds21 16.995 dB mu 1.0661, Sds21 19.849 dB
+6 um        mu 1.0641, Sds21 17.418 dB mu 1.0578, Sds21 14.801 dB mu 1.0588, Sds21 16.982 dB mu 1.0716, Sds21 19.836 dB
+5.5 um      mu 1.0698, Sds21 17.403 dB mu 1.0631, Sds21 14.787 dB mu 1.0640, Sds21 16.968 dB mu 1.0779, Sds21 19.821 dB
+5 um        mu 1.0767, Sds21 17.385 dB mu 1.0693, Sds21 14.769 dB mu 1.0703, Sds21 16.950 dB mu 1.0856, Sds21 19.802 dB
+=========== ========================== ========================== ========================== ==========================

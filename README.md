@@ -7,11 +7,11 @@ A cascode common-source LNA with inductive source degeneration is matched to 50 
 The cascode of the LNA is split in three groups, so that a `lowgain` input can send three quarters of the signal current into `vdd` and step the gain down by 12 dB for strong signals. The input match, the LNA current and the balun are the same in both gain modes.
 
 ```
-                 Lg                                               Lbp, Cbop
-   rfin o-----/\/\/----+--------------+      Cc   vbin    +--- MB1 (CS) ---- outmatch ----o outp
+                 Lg                                              Lbp   outcouple
+   rfin o-----/\/\/----+--------------+      Cc   vbin    +--- MB1 (CS) ----+----||----o outp
                        |     lna      |------||----+------|
-                  Ls --| M1           |            |      +--- MB2 (CG) ---- outmatch ----o outm
-                  Ld --| M2A  -> Ld   |           Lt               Cg                Lbm, Cbom
+                  Ls --| M1           |            |      +--- MB2 (CG) ----+----||----o outm
+                  Ld --| M2A  -> Ld   |           Lt               Cg      Lbm
                        | M2S  -> Ld   |            |
                   vdd--| M2D  -> vdd  |           vss             ^ vbal
                        +--------------+                           |
@@ -27,6 +27,7 @@ The cascode of the LNA is split in three groups, so that a `lowgain` input can s
 |---|---|---|---|---|
 | high gain | low | 50 uA | M2A and M2S into `Ld` (48 fingers) | every row of the specification |
 | low gain | high | 50 uA | M2A into `Ld`, M2D into `vdd` (12 and 36 fingers) | about 12 dB less |
+| standby | either | stopped | none, every bias line falls towards `vss` | none |
 
 The cascode M2 has 84 fingers in three groups on the node `mid` above M1. M2A (12 fingers, gate on `casc`) always feeds `Ld`. M2S (36 fingers, gate on `casc_hi`) feeds `Ld` in high gain, and M2D (36 fingers, gate on `casc_lo`) feeds `vdd` in low gain. In either mode 48 fingers conduct at the same gate voltage, so M1, its current and the input match do not move, and the signal current divides by width, a quarter into `Ld` in low gain. Two CMOS inverters inside `lna` drive `casc_hi` and `casc_lo` from `lowgain`, each through a 1 kohm rppd into its own 3 pF MIM, which holds the line at AC ground. `lowgain` is a 1.2 V CMOS input that draws no static current. The IP holds no clock and no logic, because the decision to step the gain belongs to the automatic gain control of the radio.
 

@@ -9,3 +9,7 @@ From {{run}}.
 {{corner_figures}}
 
 Low gain holds 1 dB up to {{lowgain_limit}}.
+
+Standby tail:
+
+{{standby_tail}}
