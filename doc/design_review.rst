@@ -135,13 +135,13 @@ The plan was reviewed before any circuit was drawn, by hand calculation against 
    * - DR24
      - With ``iref`` stopped, each reference diode drains its line in weak inversion and the mirrors multiply that current, so the supply current is about 9 uA at 1 us and 1 uA only after 12 to 15 us. A standby deck that starts from the operating point in standby reads only leakage and passes.
      - moderate
-     - The ``standby`` deck will enter standby from the running state and read the current 50 us after ``iref`` stops, and the datasheet will give the tail.
-     - Belongs to the standby mode, which is not built yet. The part stands in ``signoff/pending``.
+     - The ``standby`` deck enters standby from the running state and reads the current 1, 5, 20 and 50 us after ``iref`` stops, and the datasheet gives the tail. The first runs found the current held above 1 uA by the off current of xmn1 through the PMOS mirror, and a 0.74 Mohm rppd from ``pg`` to ``vdd`` in the bias core removes it (the note on the standby current). The tail also runs about three times the estimate (26.2 uA at 1 us at typ), because the mirrors multiply the diode currents by more in weak inversion.
+     - ``standby_current`` at every corner in the sign-off run of commit b37eafd (2026-12-24, 00:30 to 00:41 UTC): 0.555 uA at typ and 0.662 uA at slow_hot, the worse of both gain modes. Before the bleed, 1.267 and 2.730 uA. ``tests/test_standby.py`` holds the measurement to known tails and settlings.
    * - DR25
      - MB2's current is within 1 percent only when its gate is within about 1 mV, about 6.5 time constants of (Rb2 + 0.5 kohm)(Cg + gates), 0.85 us at slow_cold with 10 kohm, which leaves the 1 us wake-up no reserve for extraction.
      - moderate
      - ``Rb1`` and ``Rb2`` are 5.7 kohm, the geometry of the cascode gate resistor, in the schematic and in the balun script.
-     - The phase error with no mismatch on the extracted balun alone before and after the change (``signoff sim signoff/balun.toml balun`` and ``signoff run signoff/balun.toml`` of 2026-12-23): 0.23, -1.29, 0.27 and 1.59 deg against 0.27, -1.25, 0.30 and 1.64 deg at typ, slow_hot, slow_cold and fast_cold. The ``wake`` row belongs to the standby mode, which is not built yet (``signoff/pending``).
+     - The phase error with no mismatch on the extracted balun alone before and after the change (``signoff sim signoff/balun.toml balun`` and ``signoff run signoff/balun.toml`` of 2026-12-23): 0.23, -1.29, 0.27 and 1.59 deg against 0.27, -1.25, 0.30 and 1.64 deg at typ, slow_hot, slow_cold and fast_cold. ``wake`` at every corner in the sign-off run of commit b37eafd (2026-12-24, 00:30 to 00:41 UTC): 0.377 us at typ and 0.462 us at slow_hot, set by MB2's branch at every corner.
    * - DR26
      - A low-gain IIP3 of -5 dBm had no margin on paper, the LNA's own IIP3 was measured nowhere, and at the high-gain levels the low-gain cubic term moves the gain by about 0.004 dB, inside the scatter of the fit.
      - moderate
@@ -150,5 +150,5 @@ The plan was reviewed before any circuit was drawn, by hand calculation against 
    * - DR27
      - Moving ``Lbp`` and ``Lbm`` out of ``outmatch`` removes the vectors that the ``bias`` bench reads for the MB1 and MB2 currents, and the cell lists name ``outmatch``, so the ``bias_margin`` rows would lose their figures.
      - moderate
-     - The probes, the cell lists and the model's stage list move in the same change that draws ``outcouple``.
-     - Belongs to the drawn output coupling, which is not built yet. The part stands in ``signoff/pending``.
+     - The probes, the cell lists and the model's stage list moved in the change that drew ``outcouple``. The bench now reads ``Lbp`` and ``Lbm`` in the stage ``balun_load`` of the top level, and the block benches of ``lna`` and ``balun`` instantiate ``outcouple`` beside it.
+     - The four ``bias_margin`` rows at every corner in the sign-off run of commit b37eafd (2026-12-24, 00:30 to 00:41 UTC), with the same figures as before within 0.04 percentage points and 0.03 mV. ``model_gain`` and ``model`` at every corner in the same run.

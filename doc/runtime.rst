@@ -131,3 +131,27 @@ The split cascode adds a second analysis to ``sparam`` and ``noise``, the ``step
    * - ``.ci/run`` on a fresh clone with an empty HOME, with the gain step (commit aeded3c)
      - 12 min 39 s
      - 71 min 30 s
+
+Standby and the drawn output coupling
+-------------------------------------
+
+The ``standby`` bench runs two transients of 56 us with no tone, one in each gain mode, with the step held to 10 ns. The fourth core adds a small analog configuration. The times below were taken on 2026-12-24, on the 8-core machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall time
+     - CPU time
+   * - ``signoff sim signoff/geobal.toml standby --corner C --samples 0``, extracted, two side by side
+     - 75 to 84 s a corner
+     -
+   * - The same deck at slow_hot with the step held to 2 ns, which moved no figure by more than 2.2 ns
+     - 6 min 51 s
+     -
+   * - ``signoff run signoff/outcouple.toml``, with its layout fault
+     - 10.4 s
+     -
+   * - ``make signoff`` on commit b37eafd, all five configurations, the whole circuit with the ``standby`` bench
+     - 10 min 47 s
+     - 66 min 30 s

@@ -5,6 +5,7 @@ import os
 import numpy as np
 
 from measure import MeasureError, main, progress
+from measure import settle
 from measure.ngdata import read, span
 
 VECTORS = ["v(lgdrive)", "iref_drive", "idd", "ild", "ilt", "ilbp", "ilbm"]
@@ -23,7 +24,6 @@ TAIL_TIMES = [1e-6, 5e-6, 20e-6]
 RUNNING_WINDOW = 0.5e-6
 FINAL_WINDOW = 1e-6
 BAND = 0.01
-MAX_MOVE = 0.1
 MIN_WINDOW_POINTS = 10
 MAX_LOWGAIN_RATIO = 0.5
 
@@ -63,12 +63,7 @@ def check_record(time, drive, iref, lowgain, path):
 
 
 def average(time, values, low, high, path):
-    points = span(time, low, high)
-    if points.size < MIN_WINDOW_POINTS:
-        raise MeasureError("%s: %d points from %.4g to %.4g us, need at least %d"
-                           % (path, points.size, low * 1e6, high * 1e6, MIN_WINDOW_POINTS))
-    window = time[points]
-    return float(np.trapezoid(values[points], window) / (window[-1] - window[0]))
+    return settle.average(time, values, low, high, path, 1e6, "us")
 
 
 def supply_after_stop(time, idd, delay, path):
@@ -81,35 +76,8 @@ def supply_after_stop(time, idd, delay, path):
 
 def wake_time(time, current, path, name):
     """Settled current after the wake edge and the time from the edge to the last exit from the band."""
-    final = average(time, current, END - FINAL_WINDOW, END, path)
-    if final <= 0:
-        raise MeasureError("%s: current in %s after waking is %.4g mA, not a current from the supply"
-                           % (path, name, final * 1e3))
-    band = BAND * final
-
-    # Check that the current no longer moves, so its average is the final value
-    middle = END - FINAL_WINDOW / 2
-    move = average(time, current, middle, END, path) - average(time, current, END - FINAL_WINDOW, middle, path)
-    if abs(move) > MAX_MOVE * band:
-        raise MeasureError("%s: current in %s after waking is not settled, its average moves by %.4g %% "
-                           "between the halves of the last %.4g us"
-                           % (path, name, 100 * move / final, FINAL_WINDOW * 1e6))
-
-    # Find the last point outside the band, and the crossing after it
-    points = span(time, WAKE, END)
-    error = np.abs(current[points] - final)
-    outside = np.nonzero(error > band)[0]
-    if outside.size == 0:
-        return final, 0.0
-    last = outside[-1]
-    if time[points[last]] >= END - FINAL_WINDOW:
-        raise MeasureError("%s: current in %s after waking is not settled, %.4g mA against a final %.4g mA "
-                           "at %.4g us" % (path, name, current[points[last]] * 1e3, final * 1e3,
-                                          time[points[last]] * 1e6))
-    before, after = points[last], points[last + 1]
-    fraction = (error[last] - band) / (error[last] - error[last + 1])
-    crossing = time[before] + fraction * (time[after] - time[before])
-    return final, crossing - WAKE
+    return settle.settling(time, current, WAKE, END, FINAL_WINDOW, BAND, path,
+                           "current in %s after waking" % name, 1e6, "us")
 
 
 def measure_run(directory, name, lowgain, mode):

@@ -5,6 +5,7 @@ import os
 import numpy as np
 
 from measure import MeasureError, main, progress
+from measure import settle
 from measure.ngdata import read, span
 
 VECTORS = ["v(lgdrive)", "v(xdut.xlna.mid)", "ilna"]
@@ -16,9 +17,7 @@ FINAL_WINDOW = 50e-9
 BAND = 0.02
 DRIVE_TOLERANCE = 0.01
 MIN_DRIVE_V = 0.5
-MIN_WINDOW_POINTS = 10
 MIN_STEP = 0.25
-MAX_MOVE = 0.1
 
 
 def check_drive(time, drive, path):
@@ -31,7 +30,7 @@ def check_drive(time, drive, path):
     # Read the high level between the edges
     high_points = span(time, UP + EDGE, DOWN)
     low_points = np.concatenate([span(time, 0.0, UP), span(time, DOWN + EDGE, END)])
-    if high_points.size < MIN_WINDOW_POINTS or low_points.size < 2 * MIN_WINDOW_POINTS:
+    if high_points.size < settle.MIN_WINDOW_POINTS or low_points.size < 2 * settle.MIN_WINDOW_POINTS:
         raise MeasureError("%s: too few points around the edges at %.4g and %.4g ns"
                            % (path, UP * 1e9, DOWN * 1e9))
     high = float(np.mean(drive[high_points]))
@@ -50,47 +49,9 @@ def check_drive(time, drive, path):
     return high
 
 
-def average(time, values, low, high, path):
-    points = span(time, low, high)
-    if points.size < MIN_WINDOW_POINTS:
-        raise MeasureError("%s: %d points from %.4g to %.4g ns, need at least %d"
-                           % (path, points.size, low * 1e9, high * 1e9, MIN_WINDOW_POINTS))
-    window = time[points]
-    return float(np.trapezoid(values[points], window) / (window[-1] - window[0]))
-
-
 def settling(time, current, start, stop, path, name):
-    """Final current of one interval and the time from its edge to the last exit from the band."""
-    final = average(time, current, stop - FINAL_WINDOW, stop, path)
-    if final <= 0:
-        raise MeasureError("%s: LNA current after the %s edge is %.4g mA, not a current into the drain"
-                           % (path, name, final * 1e3))
-    band = BAND * final
-
-    # Check that the current no longer moves, so its average is the final value
-    middle = stop - FINAL_WINDOW / 2
-    move = (average(time, current, middle, stop, path)
-            - average(time, current, stop - FINAL_WINDOW, middle, path))
-    if abs(move) > MAX_MOVE * band:
-        raise MeasureError("%s: LNA current after the %s edge is not settled, its average moves by %.4g %% "
-                           "between the halves of the last %.4g ns"
-                           % (path, name, 100 * move / final, FINAL_WINDOW * 1e9))
-
-    # Find the last point outside the band, and the crossing after it
-    points = span(time, start, stop)
-    error = np.abs(current[points] - final)
-    outside = np.nonzero(error > band)[0]
-    if outside.size == 0:
-        return final, 0.0
-    last = outside[-1]
-    if time[points[last]] >= stop - FINAL_WINDOW:
-        raise MeasureError("%s: LNA current after the %s edge is not settled, %.4g mA against a final "
-                           "%.4g mA at %.4g ns" % (path, name, current[points[last]] * 1e3, final * 1e3,
-                                                  time[points[last]] * 1e9))
-    before, after = points[last], points[last + 1]
-    fraction = (error[last] - band) / (error[last] - error[last + 1])
-    crossing = time[before] + fraction * (time[after] - time[before])
-    return final, crossing - start
+    return settle.settling(time, current, start, stop, FINAL_WINDOW, BAND, path,
+                           "LNA current after the %s edge" % name, direction="into the drain")
 
 
 def measure(directory):

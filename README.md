@@ -31,41 +31,51 @@ The cascode of the LNA is split in three groups, so that a `lowgain` input can s
 
 The cascode M2 has 84 fingers in three groups on the node `mid` above M1. M2A (12 fingers, gate on `casc`) always feeds `Ld`. M2S (36 fingers, gate on `casc_hi`) feeds `Ld` in high gain, and M2D (36 fingers, gate on `casc_lo`) feeds `vdd` in low gain. In either mode 48 fingers conduct at the same gate voltage, so M1, its current and the input match do not move, and the signal current divides by width, a quarter into `Ld` in low gain. Two CMOS inverters inside `lna` drive `casc_hi` and `casc_lo` from `lowgain`, each through a 1 kohm rppd into its own 3 pF MIM, which holds the line at AC ground. `lowgain` is a 1.2 V CMOS input that draws no static current. The IP holds no clock and no logic, because the decision to step the gain belongs to the automatic gain control of the radio.
 
-The cost of the split to the high-gain rows, measured on the schematic before the layout was changed, and the behaviour of the lines while they switch are described in `doc/gain_step.rst`. Standby, with `iref` stopped, is planned and not built yet (`signoff/pending`).
+The cost of the split to the high-gain rows, measured on the schematic before the layout was changed, and the behaviour of the lines while they switch are described in `doc/gain_step.rst`.
+
+### Standby
+
+The radio enters standby by stopping `iref`. The reference diodes then drain `vb` and `vbal` in weak inversion, so the LNA and balun currents fall away over tens of microseconds rather than at once. A 0.74 Mohm rppd from the PMOS mirror's gate line `pg` to `vdd` carries the off current of the NMOS copy of the reference (xmn1), which would otherwise keep the PMOS mirror slightly on and hold the supply current above 1 uA at typ and 85 C (the note on the standby current). It takes about 1.5 percent of the reference while running. When `iref` returns, the slowest branch is MB2, whose gate sits behind `Cg` and the 5.7 kohm `Rb2`. The IP needs no standby input and holds no switch in the RF path.
+
+The `standby` bench starts from the running state, stops `iref` with a 10 ns edge, reads the supply current 1, 5, 20 and 50 us later, then steps `iref` back to 50 uA and times the return of the currents in `Ld`, `Lt`, `Lbp` and `Lbm` to within 1 percent of their final values. It runs once in each gain mode. The project's rows are `standby_current` (at most 1 uA, 50 us after the stop) and `wake` (at most 1 us), each the worse of both modes at every corner.
 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/geobal.toml` of 2026-12-23, with the cores of `lna`, `balun` and `bias` drawn and extracted (capacitance only), the split cascode and its drivers among them, and the output match and the six inductors (lumped Q = 10 models) from their SPICE. The IIP3 and the agreement come from the Verilog-A model, which the `model` bench fills at each corner and in each gain mode from the block benches on the same extraction. The run ends in SIGNOFF PASS in 12 min 17 s, and its three planted faults are caught at every corner.
+Every figure below comes from `signoff run signoff/geobal.toml` in the sign-off run of commit b37eafd (2026-12-24, 00:30 to 00:41 UTC), unless it names another run. The four cores `lna`, `balun`, `bias` and `outcouple` are drawn and extracted (capacitance only), and the six inductors (lumped Q = 10 models) and the wire loads to them come from their SPICE. The IIP3 and the agreement come from the Verilog-A model, which the `model` bench fills at each corner and in each gain mode from the block benches on the same extraction. The run ends in SIGNOFF PASS, and its three planted faults are caught at every corner. `make signoff` ran all five configurations in 10 min 47 s, each ending in SIGNOFF PASS.
 
 The specification judges high gain. The low-gain column gives the same figure with `lowgain` high, at its own worst corner, from the same run. The low-gain limits are the project's own rows (the architecture's mode rows), and where the low-gain column has none the figure is printed only.
 
 | Figure | Limit | typ | Worst | Where | Low gain, typ | Low gain, worst (limit) | Netlist |
 |---|---|---|---|---|---|---|---|
-| Sds21 at 5.2 GHz | at least 9 dB | 17.45 dB | 14.83 dB | slow_hot | 4.77 dB | 2.34 dB at slow_hot | extracted cores |
-| Noise figure at 5.2 GHz | at most 5.0 dB | 1.91 dB | 2.45 dB | slow_hot | 6.39 dB | 7.70 dB at slow_hot (12 dB) | extracted cores |
-| S11, 5.15 to 5.35 GHz | at most -8 dB | -17.2 dB | -15.1 dB | slow_hot | -16.7 dB | -16.0 dB at slow_hot (-8 dB) | extracted cores |
-| Imbalance, 3 sigma of 40 samples | within 1.0 dB | | -0.15 to 0.32 dB | slow_cold | | -0.15 to 0.32 dB (1.0 dB) | extracted cores |
-| Phase error, 3 sigma of 40 samples | within 6 deg | | -0.03 to 0.60 deg | slow_cold | | -0.03 to 0.60 deg (6 deg) | extracted cores |
-| Mu, 0.1 to 20 GHz | above 1 | 1.0514 | 1.0464 | slow_hot | 1.0514 | 1.0464 at slow_hot (1) | extracted cores |
-| Scs21, 0.1 to 20 GHz | below 0 dB | -11.9 dB | -11.0 dB | fast_cold | -24.4 dB | -23.7 dB at fast_cold (0 dB) | extracted cores |
-| Supply current, `iref` included | at most 11 mA | 6.08 mA | | typ only | | | extracted cores |
-| Transient gain of a -40 dBm tone | at least 9 dB | 17.45 dB | 14.83 dB | slow_hot | | | extracted cores |
-| IIP3 | at least -15 dBm, model | -6.06 dBm | -7.79 dBm | fast_cold | 4.35 dBm | 1.36 dBm at slow_hot (-8 dBm) | model |
-| Model against transistors | at most 0.5 dB | 8e-8 dB | 9e-8 dB | fast_cold | 2.4e-7 dB | 4.1e-7 dB at fast_cold (0.5 dB) | model and extracted cores |
+| Sds21 at 5.2 GHz | at least 9 dB | 17.31 dB | 14.70 dB | slow_hot | 4.63 dB | 2.21 dB at slow_hot | extracted cores |
+| Noise figure at 5.2 GHz | at most 5.0 dB | 1.92 dB | 2.47 dB | slow_hot | 6.41 dB | 7.73 dB at slow_hot (12 dB) | extracted cores |
+| S11, 5.15 to 5.35 GHz | at most -8 dB | -17.1 dB | -15.0 dB | slow_hot | -16.7 dB | -15.9 dB at slow_hot (-8 dB) | extracted cores |
+| Imbalance, 3 sigma of 40 samples | within 1.0 dB | | -0.12 to 0.35 dB | slow_cold | | -0.12 to 0.35 dB (1.0 dB) | extracted cores |
+| Phase error, 3 sigma of 40 samples | within 6 deg | | -0.07 to 0.60 deg | slow_cold | | -0.07 to 0.60 deg (6 deg) | extracted cores |
+| Mu, 0.1 to 20 GHz | above 1 | 1.0641 | 1.0578 | slow_hot | 1.0641 | 1.0578 at slow_hot (1) | extracted cores |
+| Scs21, 0.1 to 20 GHz | below 0 dB | -12.2 dB | -11.4 dB | fast_cold | -24.6 dB | -24.0 dB at fast_cold (0 dB) | extracted cores |
+| Supply current, `iref` included | at most 11 mA | 6.01 mA | | typ only | | | extracted cores |
+| Transient gain of a -40 dBm tone | at least 9 dB | 17.31 dB | 14.70 dB | slow_hot | | | extracted cores |
+| IIP3 | at least -15 dBm, model | -6.22 dBm | -7.82 dBm | fast_cold | 4.51 dBm | 1.44 dBm at slow_hot (-8 dBm) | model |
+| Model against transistors | at most 0.5 dB | 3e-9 dB | 1.3e-7 dB | fast_cold | 2.2e-7 dB | 3.9e-7 dB at fast_cold (0.5 dB) | model and extracted cores |
 
-The rows of the gain step itself, from the same run:
+The rows of the gain step and of standby, from the same run:
 
 | Row | Limit | typ | Worst | Where | Netlist |
 |---|---|---|---|---|---|
-| `gain_step`, high-gain less low-gain Sds21 | 10 to 14 dB | 12.68 dB | 12.43 to 12.89 dB | slow_cold, fast_cold | extracted cores |
+| `gain_step`, high-gain less low-gain Sds21 | 10 to 14 dB | 12.68 dB | 12.43 to 12.88 dB | slow_cold, fast_cold | extracted cores |
 | `compression_lowgain`, gain at -16 dBm less gain at -28 dBm | within 1 dB | -0.07 dB | -0.15 dB | slow_hot | extracted cores |
-| `step_settle`, LNA current within 2 % after `lowgain` switches | at most 100 ns | 48.4 ns | 71.7 ns | slow_hot | extracted cores |
-| Input where the low-gain gain has fallen 1 dB (printed) | | -6.4 dBm | -8.4 dBm | slow_hot | extracted cores |
+| `step_settle`, LNA current within 2 % after `lowgain` switches | at most 100 ns | 48.4 ns | 71.8 ns | slow_hot | extracted cores |
+| Input where the low-gain gain has fallen 1 dB (printed) | | -6.2 dBm | -8.3 dBm | slow_hot | extracted cores |
+| `standby_current`, supply current 50 us after `iref` stops | at most 1 uA | 0.555 uA | 0.662 uA | slow_hot | extracted cores |
+| `wake`, LNA and balun currents within 1 % after `iref` returns | at most 1 us | 0.377 us | 0.462 us | slow_hot | extracted cores |
 
-The release run, `signoff run --release` on `signoff/geobal.toml`, `signoff/lna.toml`, `signoff/balun.toml` and `signoff/bias.toml` of 2026-12-23, was made before the gain step and ended in SIGNOFF PASS on each. What stays in `signoff/pending` are the parts of the architecture not built yet (standby and the drawn output coupling) and the findings kept open from the layout and the sign-off's labels. No release is cut while a part stands there.
+The supply current after `iref` stops falls from 26.2 uA at 1 us to 4.8 uA at 5 us and 1.3 uA at 20 us at typ (28.9, 5.2 and 1.4 uA at slow_hot). Both gain modes give the same tail within 1 nA and the same wake-up within 0.2 ns, because the gain mode changes only where M1's current returns to the supply. MB2's branch is the last to settle at every corner. The tail at each corner is tabled and drawn in the datasheet.
 
-The bias network is fed from `iref` and holds no self-biased loop, so it needs no start-up circuit. The `supply` and `bias` benches start from power-up with the supply and the reference ramping together, and the benches that start from the operating point set a node guess on `iref` (the note on the reference operating point). The transient gain is within 0.01 dB of Sds21 at every corner, as it must be, since both are referred to the available power of the source. Mu is least at 0.1 GHz, where a 2 kohm bleed resistor on each output gives the output port its loss.
+The release run, `signoff run --release` on `signoff/geobal.toml`, `signoff/lna.toml`, `signoff/balun.toml` and `signoff/bias.toml` of 2026-12-23, was made before the gain step and ended in SIGNOFF PASS on each. It has not been made again since. What stays in `signoff/pending` are the findings kept open from the layout and the sign-off's labels.
+
+The bias network is fed from `iref` and holds no self-biased loop, so it needs no start-up circuit. The `supply` and `bias` benches start from power-up with the supply and the reference ramping together, and the benches that start from the operating point set a node guess on `iref` (the note on the reference operating point). The transient gain is within 0.01 dB of Sds21 at every corner, as it must be, since both are referred to the available power of the source. Mu is least at 0.1 GHz, where a 1.6 kohm bleed resistor on each output gives the output port its loss. The bleed was 2 kohm until the output coupling was drawn, which left mu at 1.046 at slow_hot, and the shorter resistor raises the least mu to 1.058 for 0.03 dB of Sds21 (the note on low-frequency mu).
 
 The extraction is faster than the schematic. Its fingers carry the kit's `pre_layout=0`, which drops the overlap and fringe capacitance that the model adds to a schematic device, and the wiring capacitance that comes back is smaller. At equal inductors the extracted circuit has about 1 dB more gain and its match lies about 0.2 GHz higher, so the inductors outside the cores were retuned on the extraction. The comparison at every corner is in `doc/extraction.rst`, the crossings of supply, temperature and process in `doc/crossings.rst`, and the balance over 300 mismatch samples in `doc/mismatch300.rst`.
 
@@ -75,48 +85,51 @@ The balance of the balun with no mismatch, from the `sparam` runs of the same si
 
 | Corner | Imbalance | Phase error |
 |---|---|---|
-| typ | -0.046 dB | 0.27 deg |
-| slow_hot | -0.060 dB | -1.25 deg |
-| slow_cold | 0.106 dB | 0.30 deg |
-| fast_cold | -0.021 dB | 1.64 deg |
+| typ | -0.012 dB | 0.28 deg |
+| slow_hot | -0.028 dB | -1.28 deg |
+| slow_cold | 0.136 dB | 0.29 deg |
+| fast_cold | 0.016 dB | 1.70 deg |
 
 `Rb1` and `Rb2` went from 10 kohm to 5.7 kohm, so that the gate of MB2 behind `Cg` can wake within 1 us. On the balun alone (`signoff sim signoff/balun.toml balun`, extracted, 2026-12-23) the phase error with no mismatch moved from 0.23, -1.29, 0.27 and 1.59 deg to 0.27, -1.25, 0.30 and 1.64 deg at typ, slow_hot, slow_cold and fast_cold.
 
 Every current source keeps at least 0.1 V over its saturation voltage. Extraction renames the devices inside a drawn core, so the `bias` bench no longer reads them. It steps the supply down by 0.1 V after power-up and reads how far `vb`, `vbal` and the LNA current move, and the least drain-source voltage of MB1 and MB2 from the nets. Each bound is the move that a source within 0.1 V of saturation shows at the corner where that move is least, found on the schematic in a sweep of the supply against the device probes of the earlier bench (the note on the bias step).
 
-The table puts both side by side at every corner. The probe margins come from a run of the earlier probes beside the new bench on the schematic (`signoff sim` of a scratch configuration at each corner's supply, 2026-12-23), and the new figures from the sign-off run on the extraction.
+The table puts both side by side at every corner. The probe margins come from a run of the earlier probes beside the new bench on the schematic (`signoff sim` of a scratch configuration at each corner's supply, 2026-12-23, before the standby bleed), and the new figures from the sign-off run of commit b37eafd (2026-12-24, 00:30 to 00:41 UTC).
 
 | Corner | M1 | M2 | MB1 | MB2 | MN1 | MP1 | MP2 | LNA current move | `vb` move | `vbal` move | MB1, MB2 drain-source |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | bound | 0.1 V | 0.1 V | 0.1 V | 0.1 V | 0.1 V | 0.1 V | 0.1 V | at most 12.4 % | at most 8.4 mV | at most 7.3 mV | at least 0.32 V |
-| typ | 0.284 V | 0.444 V | 0.995 V | 0.990 V | 0.442 V | 0.493 V | 0.328 V | 7.97 % | 5.02 mV | 3.90 mV | 1.077 V |
-| slow_hot | 0.161 V | 0.452 V | 0.855 V | 0.851 V | 0.264 V | 0.323 V | 0.163 V | 10.09 % | 6.59 mV | 4.90 mV | 0.959 V |
-| slow_cold | 0.149 V | 0.524 V | 0.911 V | 0.908 V | 0.307 V | 0.344 V | 0.176 V | 11.52 % | 7.47 mV | 4.87 mV | 0.961 V |
-| fast_cold | 0.404 V | 0.440 V | 1.136 V | 1.132 V | 0.629 V | 0.662 V | 0.490 V | 6.80 % | 4.49 mV | 3.30 mV | 1.195 V |
+| typ | 0.284 V | 0.444 V | 0.995 V | 0.990 V | 0.442 V | 0.493 V | 0.328 V | 8.00 % | 5.02 mV | 3.91 mV | 1.077 V |
+| slow_hot | 0.161 V | 0.452 V | 0.855 V | 0.851 V | 0.264 V | 0.323 V | 0.163 V | 10.09 % | 6.56 mV | 4.90 mV | 0.960 V |
+| slow_cold | 0.149 V | 0.524 V | 0.911 V | 0.908 V | 0.307 V | 0.344 V | 0.176 V | 11.53 % | 7.45 mV | 4.88 mV | 0.961 V |
+| fast_cold | 0.404 V | 0.440 V | 1.136 V | 1.132 V | 0.629 V | 0.662 V | 0.490 V | 6.83 % | 4.50 mV | 3.31 mV | 1.195 V |
 
-On the schematic the new figures at each corner agree with the extracted ones within 0.05 percentage points and 0.01 mV, because extraction adds only capacitance. The cascode M2 is not watched by the step, since its drain-source voltage does not move with the supply. The sign-off run with the gain step gives the same new figures at every corner, to the printed digit.
+On the schematic the new figures at each corner agree with the extracted ones within 0.05 percentage points and 0.01 mV, because extraction adds only capacitance. The cascode M2 is not watched by the step, since its drain-source voltage does not move with the supply. The standby bleed moved the new figures by at most 0.04 percentage points and 0.03 mV.
 
-The fitted IIP3 of the transistors (the harmonic deck inside the `model` bench, complex cubic term) lies between -7.81 dBm (fast_cold) and -2.29 dBm (slow_hot) on the extraction. It is a stretch row of the project, because the specification judges IIP3 on the model, whose two-tone IIP3 lies within 0.03 dB of the fit at every corner. The spread of the fit over any three of the five levels is at most 0.70 dB (fast_cold). The harmonic deck now sets a looser charge tolerance, which moved the fitted IIP3 by up to 0.05 dB on the schematic (the note on the harmonic passes and the off cascode fingers). A two-tone run on the extracted transistors at -40 dBm per tone, made before the cascode was split, gave -6.83 dBm at typ and -8.13 dBm at fast_cold, 0.24 dB and 0.06 dB below the model of that circuit (`doc/twotone.rst`). It was not run again after the split. The model's Sds21 equals that of the transistors because its LNA and balun gains are measured in place. The model, its benches and its limits are described in `doc/model.rst`.
+The fitted IIP3 of the transistors (the harmonic deck inside the `model` bench, complex cubic term) lies between -7.84 dBm (fast_cold) and -2.68 dBm (slow_hot) on the extraction. It is a stretch row of the project, because the specification judges IIP3 on the model, whose two-tone IIP3 lies within 0.03 dB of the fit at every corner. The spread of the fit over any three of the five levels is at most 0.65 dB (fast_cold). The harmonic deck now sets a looser charge tolerance, which moved the fitted IIP3 by up to 0.05 dB on the schematic (the note on the harmonic passes and the off cascode fingers). A two-tone run on the extracted transistors at -40 dBm per tone, made before the cascode was split, gave -6.83 dBm at typ and -8.13 dBm at fast_cold, 0.24 dB and 0.06 dB below the model of that circuit (`doc/twotone.rst`). It was not run again after the split. The model's Sds21 equals that of the transistors because its LNA and balun gains are measured in place. The model, its benches and its limits are described in `doc/model.rst`.
 
-The datasheet in `doc/datasheet.md` is the user guide to the IP. It gives every row at each corner with its source and its run, and the curves of the same sign-off run: Sds21, Scs21 and S11 at every corner, the noise figure, the balance over the 40 samples, mu at fast_cold, Sds21 and S11 in both gain modes, the gain-step transient, and the model's two-tone against input power. `make datasheet` rebuilds it from `build/signoff/geobal`.
+The datasheet in `doc/datasheet.md` is the user guide to the IP. It gives every row at each corner with its source and its run, and the curves of the same sign-off run: Sds21, Scs21 and S11 at every corner, the noise figure, the balance over the 40 samples, mu at fast_cold, Sds21 and S11 in both gain modes, the gain-step transient, the standby tail and wake-up, and the model's two-tone against input power. It also says how to get the Touchstone files of each corner and mode. `make datasheet` rebuilds it from `build/signoff/geobal`.
 
 ## Drawn cores
 
-The cores of `lna`, `balun` and `bias` are drawn by one klayout.db script each in `layout/`, which places the kit's PCells, wires them and labels the ports. `make layout` writes `build/gds/CELL.gds`. Each core has a sign-off configuration of its own (`signoff/lna.toml`, `signoff/balun.toml`, `signoff/bias.toml`) with DRC, LVS, extraction and one row on the block alone. All three passed with SIGNOFF PASS on 2026-12-23, with the gain step drawn.
+The cores of `lna`, `balun`, `bias` and `outcouple` are drawn by one klayout.db script each in `layout/`, which places the kit's PCells, wires them and labels the ports. `make layout` writes `build/gds/CELL.gds`. Each core has a sign-off configuration of its own (`signoff/lna.toml`, `signoff/balun.toml`, `signoff/bias.toml`, `signoff/outcouple.toml`) with DRC, LVS, extraction and its rows on the block alone. All four passed with SIGNOFF PASS in `make signoff` on commit b37eafd (2026-12-24, 00:30 to 00:41 UTC), and the layout faults of `balun` and `outcouple` were caught by LVS.
 
 | Core | Size | Row on the block alone | On the extraction, over the corners |
 |---|---|---|---|
-| `lna` | 131.0 x 94.4 um | S11 of the LNA with Lg, Ls and Ld, its drain on the balun, at most -8 dB, in each gain mode | high gain -18.8 to -15.6 dB (slow_hot), low gain -17.9 to -16.0 dB (slow_hot) |
-| `balun` | 119.3 x 132.8 um | phase error with no mismatch, `vbin` driven through the LNA's output network, within 6 deg | -1.25 to 1.64 deg (fast_cold) |
-| `bias` | 46.8 x 46.2 um | supply current 0.38 to 0.47 mA, `vb` 0.588 to 0.810 V, `vbal` 0.433 to 0.624 V | 0.390 to 0.459 mA, `vb` 0.654 to 0.736 V, `vbal` 0.481 to 0.567 V |
+| `lna` | 131.0 x 94.4 um | S11 of the LNA with Lg, Ls and Ld, its drain on the balun, at most -8 dB, in each gain mode | high gain -18.7 to -15.5 dB (slow_hot), low gain -17.8 to -16.0 dB (slow_hot) |
+| `balun` | 119.3 x 132.8 um | phase error with no mismatch, `vbin` driven through the LNA's output network, within 6 deg | -1.31 to 1.60 deg (fast_cold) |
+| `bias` | 46.8 x 46.2 um | supply current 0.38 to 0.47 mA, `vb` 0.588 to 0.810 V, `vbal` 0.433 to 0.624 V | 0.386 to 0.454 mA, `vb` 0.652 to 0.734 V, `vbal` 0.480 to 0.566 V |
+| `outcouple` | 45.1 x 30.9 um | series capacitance of each path at 5.2 GHz (410 to 525 fF and 330 to 425 fF) and each bleed resistance (1.415 to 1.82 kohm), windows 2 percent outside their corner spread, which a plate of the other path's size fails | `outp` path 420 to 512 fF, `outm` path 339 to 413 fF, bleeds 1.45 to 1.78 kohm (fast_cold to slow_hot) |
 
-M1 is one rfnmos column, and the three cascode groups M2A, M2S and M2D are three rfnmos devices stacked in a second column on one Metal3 `mid` spine, with `Cex` over the source bus and a short Metal5 and TopMetal1 ground for `Ls` and the cascode decoupling. The gate buses of M2A and M2S run on the right of the column, that of M2D on the left above M1, and the drains of M2D rise to the `vdd` line. The two inverters and their 1 kohm rppd sit at the top of the tie ring, and the 3 pF plates of `casc_hi` and `casc_lo` above `Cdec` and `Cin`. MB1 and MB2 are one column of 32 single-finger cells, dummy, A, ABBA seven times, A, dummy, with equal drain trunks on Metal4 and Metal5 shielded by `vss`, and the two 5 pF plates of `Cg` beside the column. The PMOS mirror of the bias block is one interdigitated row of 8 um fingers around a common centre, the NMOS mirror is ABBA, and the balun reference diode of four MB1 fingers sits beside the `vbal` line. The pictures are drawn by `make layout-png` (`scripts/layout_png.py`).
+M1 is one rfnmos column, and the three cascode groups M2A, M2S and M2D are three rfnmos devices stacked in a second column on one Metal3 `mid` spine, with `Cex` over the source bus and a short Metal5 and TopMetal1 ground for `Ls` and the cascode decoupling. The gate buses of M2A and M2S run on the right of the column, that of M2D on the left above M1, and the drains of M2D rise to the `vdd` line. The two inverters and their 1 kohm rppd sit at the top of the tie ring, and the 3 pF plates of `casc_hi` and `casc_lo` above `Cdec` and `Cin`. MB1 and MB2 are one column of 32 single-finger cells, dummy, A, ABBA seven times, A, dummy, with equal drain trunks on Metal4 and Metal5 shielded by `vss`, and the two 5 pF plates of `Cg` beside the column. The PMOS mirror of the bias block is one interdigitated row of 8 um fingers around a common centre, the NMOS mirror is ABBA, and the balun reference diode of four MB1 fingers sits beside the `vbal` line. The standby bleed, an rppd of 34 strips, lies under the two decoupling plates. The output coupling is a mirrored pair: each plate is fed on TopMetal1 from its side of the core, its output leaves on a Metal5 tab at the bottom edge, and its bleed rppd sits under the tab, so both paths see the same wiring and only the plate sizes differ (17.5 um and 15.7 um squares, because the two L-sections are tuned apart). The pictures are drawn by `make layout-png` (`scripts/layout_png.py`).
 
 ![lna core](doc/layout_lna.png)
 
 ![balun core](doc/layout_balun.png)
 
 ![bias core](doc/layout_bias.png)
+
+![outcouple core](doc/layout_outcouple.png)
 
 ## Ports
 
@@ -137,30 +150,31 @@ M1 is one rfnmos column, and the three cascode groups M2A, M2S and M2D are three
 | `lna` | `cells/lna.spice` | `in src drain vb lowgain vdd vss` | `layout/lna.py` |
 | `balun` | `cells/balun.spice` | `in vbin dp dm vbal vss` | `layout/balun.py` |
 | `bias` | `cells/bias.spice` | `iref vb vbal vdd vss` | `layout/bias.py` |
-| `outmatch` | `cells/outmatch.spice` | `d out vdd vss`, with the shunt inductor and the series MIM as parameters | no |
+| `outcouple` | `cells/outcouple.spice` | `dp dm outp outm vss` | `layout/outcouple.py` |
 | `ind_q10` | `cells/inductor.spice` | `a b`, parameter `l` | no |
 | `geobal` | `cells/geobal.spice` | `rfin outp outm iref lowgain vdd vss` | no |
 
-The top `geobal` holds the blocks and three stages around them: `lna_input` (Lg, Ls), `lna_load` (Ld) and `balun_load` (Lt and the two `outmatch` instances with Lbp and Lbm), each with the estimated wire loads of the runs from the drawn cores to the inductors. The leaf blocks are the cells of the sign-off configuration, so every bench simulates the extraction of a drawn block, and the benches include the top. A change to the SPICE of a drawn block reaches no simulation until its layout script draws it too.
+The top `geobal` holds the blocks and three stages around them: `lna_input` (Lg, Ls), `lna_load` (Ld) and `balun_load` (Lt and the drain feeds Lbp and Lbm), each with the estimated wire loads of the runs from the drawn cores to the inductors. Every listed cell is drawn, so every transistor row simulates the extracted cores, with only the six inductors and those wire loads from SPICE. The leaf blocks are the cells of the sign-off configuration, so every bench simulates the extraction of a drawn block, and the benches include the top. A change to the SPICE of a drawn block reaches no simulation until its layout script draws it too.
 
 ## Running it
 
-You need ngspice 45, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages pinned in `requirements.txt` (KLayout's Python module among them), and `signoff`, the sign-off command installed on this machine. Only a run whose last line is SIGNOFF PASS is signed off. The whole circuit and the three drawn cores stand at SIGNOFF PASS, and the project's open items are listed in `signoff/pending`.
+You need ngspice 45, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages pinned in `requirements.txt` (KLayout's Python module among them), and `signoff`, the sign-off command installed on this machine. Only a run whose last line is SIGNOFF PASS is signed off. The whole circuit and the four drawn cores stand at SIGNOFF PASS, and the project's open items are listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make layout` | draws the three cores into `build/gds/` |
+| `make layout` | draws the four cores into `build/gds/` |
 | `make model` | compiles `model/geobal.va` with OpenVAF into `build/geobal.osdi` |
-| `make test` | installs the Python packages, compiles the model, runs the measurement tests, draws the cores, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make test` | installs the Python packages, compiles the model, runs the measurement tests, draws the cores, runs `signoff run` on each configuration in `signoff/`, writes the Touchstone files, and prints `signoff/pending` |
 | `make typical` | installs the Python packages, runs every bench of the whole circuit at the typical corner and prints the table of results |
 | `make compare` | runs `sparam` and `noise` at every corner on the schematic and on the extraction, and writes `doc/extraction_table.rst` |
 | `make crossings` | runs the crossings configuration `crossings/crossings.toml` and writes `doc/crossings_table.rst` |
 | `make mismatch300` | runs `sparam` on 300 mismatch samples at slow_cold |
 | `make plots`, `make layout-png` | draw `build/typical.png` from the runs of `make typical`, and the pictures of the cores |
 | `make datasheet` | writes `doc/datasheet.md` and its curves from the sign-off run in `build/signoff/geobal` |
+| `make touchstone` | writes `build/touchstone/geobal_CORNER_MODE.s3p` (MODE `highgain` or `lowgain`) for every corner from the sign-off run in `build/signoff/geobal`, and reads each back against the run's Sds21, S11 and gain step |
 | `make twotone` | runs a two-tone transient on the extracted circuit at typ and at the corner of the least model IIP3, about an hour a run, and writes `doc/twotone_table.rst` (`doc/twotone.rst`) |
 
-CI runs `.ci/run`, which calls `make test`. Every command below `make test` in the table runs outside CI, and its results are recorded in `doc/`. `make compare`, `make crossings`, `make mismatch300` and `make twotone` were last run before the cascode was split, so their records describe the circuit of that time. Run times are recorded in `doc/runtime.rst`, the design review in `doc/design_review.rst`, and each design failure met so far in `doc/notes/`.
+CI runs `.ci/run`, which calls `make test`. Every command below `make test` in the table except `make touchstone` runs outside CI, and its results are recorded in `doc/`. `make compare`, `make crossings`, `make mismatch300` and `make twotone` were last run before the cascode was split, so their records describe the circuit of that time. Run times are recorded in `doc/runtime.rst`, the design review in `doc/design_review.rst`, and each design failure met so far in `doc/notes/`.
 
 ## Benches
 
@@ -172,8 +186,10 @@ CI runs `.ci/run`, which calls `make test`. Every command below `make test` in t
 | `supply` | transient from power-up, `iref` drawn from the supply | `idd_ma` |
 | `bias` | transient from power-up, then the supply 0.1 V lower | `dlna_pct dvb_mv dvbal_mv vds_balun_v`, and the levels and branch currents |
 | `step` | transient with no tone, `lowgain` up at 50 ns and down at 400 ns with 1 ns edges through 1 kohm | `settle_up_ns settle_down_ns settle_ns` (LNA current within 2 %), `ilna_high_ma ilna_low_ma mid_min_v` |
+| `standby` | transient with no tone, `iref` stopped at 1 us and back at 51 us with 10 ns edges, in both gain modes | `standby_ua idd_1us_ua idd_5us_ua idd_20us_ua wake_us` and the settled branch currents, the same with the prefix `lowgain_`, and `standby_worst_ua wake_worst_us` |
 | `balun` | the balun alone at 5.2 GHz, `vbin` driven through the LNA's output network (`signoff/balun.toml`) | `phase_error_deg imbalance_db` |
 | `levels` | the bias block alone from power-up (`signoff/bias.toml`) | `idd_ma vb_v vbal_v` |
+| `outcouple` | the output coupling alone, each plate driven at 5.2 GHz with both outputs on AC ground, and 0.1 V on each output (`signoff/outcouple.toml`) | `cs_p_ff cs_m_ff rbleed_p_ohm rbleed_m_ohm` |
 | `model_gain` | command: the LNA into the balun, the LNA's drain admittance, the balun driven through it, the model at small signal, and the whole circuit's S-parameters, each in both modes | the model's `sds21_db imbalance_db phase_error_deg`, its parameters `model_*`, `block_sum_error_db`, and the same with the prefix `lowgain_` |
 | `model` | command: the same, the harmonic deck (high gain: -40 to -28 dBm in 3 dB steps; low gain: -28 to -16 dBm for the fit, then -10 to 0 dBm for the 1 dB limit) and its fits, and the model with two tones at 5.18 and 5.22 GHz in both modes | `iip3_dbm`, `gain_error_db`, `harmonic_iip3_dbm`, `cubic_spread_db`, `lna_iip3_dbm` (the LNA alone, from `vbin`), the fit's figures, and `lowgain_iip3_dbm lowgain_gain_error_db lowgain_compression_db lowgain_limit_dbm lowgain_lna_iip3_dbm` |
 

@@ -2,7 +2,7 @@
 
 Geobal is a 5.2 GHz low-noise amplifier with an integrated active balun, for the Wi-Fi receiver of a wireless microcontroller. It is built in IHP SG13G2 with sg13_lv MOS devices and runs from 1.2 V. You feed it the single-ended signal of a 50 ohm antenna at `rfin`, and it drives a differential mixer with a balanced pair at `outp` and `outm`.
 
-A cascode common-source LNA with inductive source degeneration gives the 50 ohm input match and most of the gain. It drives a common-source/common-gate active balun, in which MB1 takes the signal on its gate and MB2 on its source, so the two drain currents are in antiphase. Each balun drain has an L-section into its 50 ohm load. A current-mirror network biases both stages from a reference current that you supply. Imbalance and phase error are not trimmed. A `lowgain` input steps the gain down by about 12 dB for strong signals.
+A cascode common-source LNA with inductive source degeneration gives the 50 ohm input match and most of the gain. It drives a common-source/common-gate active balun, in which MB1 takes the signal on its gate and MB2 on its source, so the two drain currents are in antiphase. Each balun drain has an L-section into its 50 ohm load. A current-mirror network biases both stages from a reference current that you supply. Imbalance and phase error are not trimmed. A `lowgain` input steps the gain down by about 12 dB for strong signals, and stopping the reference current puts the IP in standby.
 
 Every figure in this datasheet comes from one sign-off run, {{run}}, unless its caption says otherwise.
 
@@ -13,7 +13,7 @@ Every figure in this datasheet comes from one sign-off run, {{run}}, unless its 
 | `rfin` | input | single-ended RF input, 50 ohm, AC coupled inside |
 | `outp` | output | in-phase output of the common-source branch, AC coupled, into 50 ohm |
 | `outm` | output | antiphase output of the common-gate branch, AC coupled, into 50 ohm |
-| `iref` | input | 50 uA reference current, sunk by the IP |
+| `iref` | input | 50 uA reference current, sunk by the IP, stopped for standby |
 | `lowgain` | input | 1.2 V CMOS, high for the low-gain mode |
 | `vdd` | supply | 1.2 V nominal, 1.08 to 1.32 V |
 | `vss` | ground | one ground for every block, joined at this port |
@@ -30,12 +30,21 @@ The bias network has no self-biased loop, so it needs no start-up circuit. The s
 |---|---|---|
 | high gain | low | nothing: every row of the specification is judged in this mode |
 | low gain | high | the LNA sends three quarters of its signal current into `vdd`, so the gain falls by about 12 dB while the input match, the current and the balun stay as they are |
+| standby | either | `iref` stopped: every bias current falls away and only leakage remains after some tens of microseconds |
 
 Drive `lowgain` from a 1.2 V CMOS output of the radio's gain control, referred to `vdd` and `vss`. It drives the gates of two small inverters and draws no static current. The testbenches drive it through 1 kohm with 1 ns edges. After an edge, the LNA current settles within 2 percent in the time of the row `step_settle`, and the step up is the slower edge. There is no clock or register inside the IP.
 
 Use low gain when the input is stronger than high gain can carry. High gain compresses near -22 dBm, where the balun devices cut off. In low gain, a tone of -16 dBm keeps its gain within 1 dB of the small-signal gain at every corner (row `compression_lowgain`), and the gain has fallen by 1 dB at an input of {{lowgain_limit}}, from the harmonic testbench on the transistors of {{run}}. That level is the limit of the mode. A stronger signal needs attenuation ahead of the LNA, which Geobal does not hold. The noise figure rises in low gain, because the noise of the balun is referred to the input through 12 dB less gain.
 
 The low-gain rows are the project's own: `gain_step`, `step_settle` and the rows whose names end in `_lowgain` in the table below. The balance rows hold in both modes on the same mismatch samples. The Verilog-A model has a second set of parameters for low gain, filled from the block testbenches run with `lowgain` high, and it changes set smoothly as the voltage on `lowgain` passes half the supply.
+
+## Standby
+
+Stop the current into `iref` to put Geobal in standby, and start it again to wake it. No other input is needed. The reference diodes drain their lines in weak inversion, so the supply current falls as a tail rather than at once. The table gives that tail after `iref` stops with a 10 ns edge, and the time after `iref` returns within which the LNA current and the three balun currents all stay within 1 percent of their final values. Each figure is the worse of the two gain modes, from bench `standby` of {{run}}. The rows `standby_current` (at most 1 uA at 50 us) and `wake` (at most 1 us) are the project's own.
+
+{{standby_tail}}
+
+Allow for the tail if your system budgets the standby current over short idle periods. The wake-up is set by the gate of MB2, which charges behind `Cg`, and it sits well inside the receive-to-transmit turnaround of 802.11.
 
 ## Operating conditions
 
@@ -49,7 +58,7 @@ Mismatch is simulated on 40 samples with fixed seeds at slow_cold and 1.08 V, wh
 
 Drive `rfin` from a 50 ohm source. `rfin` needs no DC bias, because the input capacitor blocks DC inside the IP. The gate inductor `Lg` and the source inductor `Ls` set the input match, which is centred on 5.25 GHz.
 
-Load `outp` and `outm` with 50 ohm each to ground, as the input of the mixer does. This is 100 ohm differential with the common mode terminated in 25 ohm, and every gain, the common-mode gain and the stability factor hold for that load. A load that leaves the common mode open is not covered. Each output has a series MIM capacitor and a 2 kohm rppd bleed resistor to `vss`, so it sits at 0 V DC.
+Load `outp` and `outm` with 50 ohm each to ground, as the input of the mixer does. This is 100 ohm differential with the common mode terminated in 25 ohm, and every gain, the common-mode gain and the stability factor hold for that load. A load that leaves the common mode open is not covered. Each output has a series MIM capacitor and a 1.6 kohm rppd bleed resistor to `vss`, so it sits at 0 V DC.
 
 Every gain is referred to the EMF of the 50 ohm source, so Sds21 is the transducer gain from the available input power to the power in the two loads. Sds21 is (S21 - S31)/sqrt(2) and Scs21 is (S21 + S31)/sqrt(2), with port 1 `rfin`, port 2 `outp` and port 3 `outm`. The imbalance is 20 log abs(S21/S31) and the phase error is the angle of -S21/S31, both signed. Mu is taken on the two-port of `rfin` and the differential output, with the common mode terminated.
 
@@ -59,7 +68,7 @@ In high gain, keep the input below about -22 dBm, where the balun devices cut of
 
 The table gives every row of the Geobal specification and, marked "project", the rows that the project adds. Each row is judged at every corner, unless the specification names fewer, and the balance rows over the mismatch samples. Worst is the value closest to the limit, and Where names its corner. For the two balance rows, Worst gives the mean minus and plus three sigma of the samples, and Typical gives the figure at typ without mismatch. Status is the verdict of the sign-off run on that row. A stretch row is printed and gates nothing.
 
-Source tells you what was simulated. "extraction" means the drawn cores `lna`, `balun` and `bias` extracted with capacitance only, with the output match `outmatch` and the six inductors from their SPICE. The sign-off's own table calls these rows "schematic", because part of the circuit stays SPICE. "model" means the Verilog-A model of Geobal, compiled with OpenVAF, which takes its gain, balance and cubic term at each corner from testbenches of the extracted blocks. The model testbenches also run the harmonic testbench and the block testbenches on the transistors, and the rows taken from those come from the extraction. {{unmeasured}}
+Source tells you what was simulated. "extraction" means the four drawn cores `lna`, `balun`, `bias` and `outcouple` extracted with capacitance only, with the six inductors and the wire loads to them from their SPICE. "model" means the Verilog-A model of Geobal, compiled with OpenVAF, which takes its gain, balance and cubic term at each corner from testbenches of the extracted blocks. The model testbenches also run the harmonic testbench and the block testbenches on the transistors, and the rows taken from those come from the extraction. {{unmeasured}}
 
 {{rows}}
 
@@ -95,19 +104,24 @@ Sds21 and S11 from 4.2 to 6.2 GHz in high gain (solid) and low gain (dashed), at
 
 The drive of `lowgain`, the LNA current read from the drop on `Ld`, and the node `mid` between M1 and the cascode, as `lowgain` steps up at 50 ns and down at 400 ns, at every corner. Bench `step` of {{run}}.
 
+![Standby tail and wake-up](datasheet_standby.png)
+
+Supply current after `iref` stops (left, the black line at 1 uA and the grey one at 50 us), and the currents in `Ld`, `Lt`, `Lbp` and `Lbm` against their final values after `iref` returns (right, the black line at 1 us), in high gain at every corner. Bench `standby` of {{run}}.
+
 ![Gain compression and IM3 of the model](datasheet_model.png)
 
 Output per tone, third-order product and gain change of the Verilog-A model against input power per tone, at typ and at the corner of least IIP3. `scripts/model_curves.py` rebuilds the model of each corner from the figures that the `model` bench of {{run}} printed, and runs it with two tones at 5.18 and 5.22 GHz. The grey band holds the single-tone levels of the harmonic fit, and the dotted lines carry the small-signal slopes of 1 and 3 up to the intercept. The gain rises slightly with level, because the fitted cubic term has a positive real part at every corner.
 
 ## Drawn cores
 
-The cores of `lna`, `balun` and `bias` are drawn with the kit's PCells, each by its own script, and each is clean in DRC and LVS in its own sign-off configuration. The inductors and the output match lie outside the cores.
+The cores of `lna`, `balun`, `bias` and `outcouple` are drawn with the kit's PCells, each by its own script, and each is clean in DRC and LVS in its own sign-off configuration. The six inductors lie outside the cores.
 
 | Core | Size | Contents |
 |---|---|---|
 | `lna` | 131.0 x 94.4 um | M1 as one rfnmos column, the cascode groups M2A, M2S and M2D stacked in a second column on one `mid` spine, `Cex` over the source bus, a short ground for `Ls` and the cascode decoupling, the two inverters with their 1 kohm rppd at the top of the tie ring, and the 3 pF plates of `casc_hi` and `casc_lo` above `Cdec` and `Cin` |
 | `balun` | 119.3 x 132.8 um | MB1 and MB2 in one column of 32 single-finger cells (dummy, A, ABBA seven times, A, dummy) with equal drain trunks, and the two 5 pF plates of `Cg` |
-| `bias` | 46.8 x 46.2 um | the PMOS mirror interdigitated about a common centre, the NMOS mirror in ABBA, and the balun reference diode beside the `vbal` line |
+| `bias` | 46.8 x 46.2 um | the PMOS mirror interdigitated about a common centre, the NMOS mirror in ABBA, the balun reference diode beside the `vbal` line, and the 0.74 Mohm standby bleed under the decoupling plates |
+| `outcouple` | 45.1 x 30.9 um | the two series plates and the two 1.6 kohm bleed resistors as a mirrored pair, each plate fed from its side and each output on a Metal5 tab at the bottom edge |
 
 ![lna core](layout_lna.png)
 
@@ -115,9 +129,15 @@ The cores of `lna`, `balun` and `bias` are drawn with the kit's PCells, each by 
 
 ![bias core](layout_bias.png)
 
+![outcouple core](layout_outcouple.png)
+
+## S-parameter files
+
+Touchstone files of the three-port (ports 1 `rfin`, 2 `outp`, 3 `outm`, 50 ohm, 0.1 to 20 GHz) are written for every corner and both gain modes by `make touchstone`. It reads the sign-off run in `build/signoff/geobal` (`TOUCHSTONE_RUN=FOLDER` for another run) and writes `build/touchstone/geobal_CORNER_highgain.s3p` and `geobal_CORNER_lowgain.s3p`, after checking each file against the run's Sds21, S11 and gain-step figures. The files come from the same extracted netlists as the rows above.
+
 ## What the figures do not cover
 
-- The six inductors and the output match are not drawn. The inductors are lumped models with a Q of 10 at 5.2 GHz, set by a fixed series resistance, so their self-resonance, their coupling and any other Q are not simulated.
+- The six inductors are not drawn. The inductors are lumped models with a Q of 10 at 5.2 GHz, set by a fixed series resistance, so their self-resonance, their coupling and any other Q are not simulated.
 - The extraction gives capacitance only. Wire resistance, and the inductance of the ground returns of `Ls` and `Cg`, are not in any run.
 - The wiring from the cores to the inductors is an estimated 20 fF load on each net.
 - The testbenches join the ports directly to the 50 ohm source and loads, so no pad, bond wire or board trace is included.
@@ -126,5 +146,5 @@ The cores of `lna`, `balun` and `bias` are drawn with the kit's PCells, each by 
 - The Verilog-A model holds no noise. The noise figure comes from `.noise` on the transistors alone.
 - The input intercept of the specification is judged on the model with two tones. On the transistors it is fitted from a single-tone testbench, as a stretch row of the project. A two-tone run on the transistors takes about an hour, so it is not part of the sign-off. It was run once at typ and fast_cold at -40 dBm per tone (the project's document Two-tone intercept on the transistors), where the model's IIP3 lies 0.24 dB and 0.06 dB above it.
 - Mismatch is simulated at slow_cold only. The sigma of 40 samples carries about 11 percent of error, and a run of 300 samples is recorded in the project's document Balance over 300 mismatch samples.
-- The low-gain mode carries signals up to the limit given under Gain modes. Attenuation ahead of the LNA, a standby mode and the mixer are not part of Geobal yet.
+- The low-gain mode carries signals up to the limit given under Gain modes. Attenuation ahead of the LNA and the mixer are not part of Geobal yet.
 - The harmonic levels run 4.5 ns each, so the slow shift of the bias lines by the rectified signal at high levels is not in the low-gain limit.
