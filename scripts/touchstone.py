@@ -60,6 +60,9 @@ def read_values(path):
                 raise TouchstoneError("%s line %d: value %r is not a number" % (path, number, text))
             if not math.isfinite(value):
                 raise TouchstoneError("%s line %d: value %r is not finite" % (path, number, text))
+            # Keep only the rows that the check reads, because a 3-sigma row gives two lines at one place
+            if row not in ROWS:
+                continue
             lines = values.setdefault(row, {})
             if where in lines:
                 raise TouchstoneError("%s line %d: row %s at %s is given twice" % (path, number, row, where))

@@ -251,6 +251,16 @@ def test_garbled_values_fail(tmp_path, capsys, edit, words):
     refused(capsys, folder, tmp_path / "out", words)
 
 
+# Two lines of a 3-sigma row at one place, as a sign-off run writes them
+def test_three_sigma_rows_pass(tmp_path, capsys):
+    folder = write_run(tmp_path)
+    with open(folder / "spec" / "values.csv", "a") as handle:
+        handle.write("imbalance,\"slow_cold, 3sigma of 40 samples\",-0.1197,dB,configured\n")
+        handle.write("imbalance,\"slow_cold, 3sigma of 40 samples\",0.3549,dB,configured\n")
+    assert convert(capsys, folder, tmp_path / "out")[0] == 0
+    assert sorted(path.name for path in (tmp_path / "out").iterdir()) == sorted(NAMES)
+
+
 def test_missing_values_or_run_fails(tmp_path, capsys):
     folder = write_run(tmp_path)
     (folder / "spec" / "values.csv").unlink()
