@@ -155,3 +155,6 @@ The ``standby`` bench runs two transients of 56 us with no tone, one in each gai
    * - ``make signoff`` on commit b37eafd, all five configurations, the whole circuit with the ``standby`` bench
      - 10 min 47 s
      - 66 min 30 s
+   * - ``.ci/run`` on a fresh clone with an empty HOME, four cores drawn, with standby and the Touchstone files (commit e26a70d)
+     - 13 min 21 s
+     -
