@@ -1,6 +1,11 @@
 # Geobal
 
-PYTHON ?= python3
+# Python packages live in a virtual environment under build/, because a system Python of Debian refuses
+# installs (externally managed). The benches' post commands call python3, so its bin folder leads PATH.
+HOST_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise tran supply bias step standby model_gain model
 DRAWN := lna balun bias outcouple
@@ -9,9 +14,15 @@ DRAWN := lna balun bias outcouple
 
 all: typical
 
-# install the pinned Python packages
-deps:
+# install the pinned Python packages into the virtual environment
+# The environment sees the interpreter's own packages, so a package already there at its pin is not fetched again.
+deps: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	$(HOST_PYTHON) -m venv --system-site-packages $(VENV)
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # every bench at the typical corner, on the extracted cores
 typical: deps layout model
@@ -23,11 +34,11 @@ typical: deps layout model
 	@$(PYTHON) scripts/typical_table.py build/typical.*.log
 
 # curves of the typical runs, after make typical
-plots:
+plots: deps
 	$(PYTHON) scripts/plot_typical.py build/typical.png
 
 # drawn cores, one script a block
-layout:
+layout: deps
 	@mkdir -p build/gds
 	@for cell in $(DRAWN); do \
 	  echo "== layout $$cell"; \
@@ -39,14 +50,20 @@ model:
 	@mkdir -p build
 	openvaf --target_cpu generic -o build/geobal.osdi model/geobal.va
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, whole
-signoff:
+# every configuration, whole, each with the commit it ran on and its times beside its run folder
+signoff: deps
+	@mkdir -p build/signoff
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	  identity=build/signoff/$$(basename $$config .toml).run; \
+	  rm -f $$identity; \
+	  started=$$(date -u +%Y-%m-%dT%H:%M:%SZ); \
+	  signoff run $$config; status=$$?; \
+	  $(PYTHON) scripts/run_identity.py $$identity $$started || exit 1; \
+	  [ $$status -eq 0 ] || exit 1; \
 	done
 
 # the crossings of the supply, temperature and process ranges, outside CI
@@ -88,13 +105,13 @@ layout-png: layout
 	$(PYTHON) scripts/layout_png.py $(foreach cell,$(DRAWN),build/gds/$(cell).gds doc/layout_$(cell).png)
 
 # datasheet from a finished sign-off run, outside CI (DATASHEET_RUN=FOLDER for another run)
-datasheet: model
+datasheet: deps model
 	$(PYTHON) scripts/datasheet.py $(or $(DATASHEET_RUN),build/signoff/geobal)
 	worst=$$($(PYTHON) scripts/twotone_table.py --worst $(or $(DATASHEET_RUN),build/signoff/geobal)/spec/values.csv) && \
 	$(PYTHON) scripts/model_curves.py $(or $(DATASHEET_RUN),build/signoff/geobal) doc/datasheet_model.png typ $$worst
 
 # Touchstone files of each corner and gain mode from a finished sign-off run (TOUCHSTONE_RUN=FOLDER for another run)
-touchstone:
+touchstone: deps
 	$(PYTHON) scripts/touchstone.py $(or $(TOUCHSTONE_RUN),build/signoff/geobal) build/touchstone
 
 pending:

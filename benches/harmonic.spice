@@ -33,14 +33,15 @@ xdut rfin outp outm iref lowgain vdd 0 geobal
 save emf outp outm xdut.vbin
 
 * pick the levels of the mode
-* High gain runs -40 to -28 dBm available in 3 dB steps. Near -22 dBm the swing on vbin reaches
-* the 0.16 V overdrive of MB2 at typ.
-* Low gain runs five levels from -28 to -16 dBm for the fit, where its cubic term is large enough
-* to see, then -10, -6, -3 and 0 dBm only to find where the gain has fallen 1 dB.
+* Each pass fits its cubic term on its first five levels and then runs on, only to find where
+* the gain has fallen 1 dB. High gain fits -40 to -28 dBm available in 3 dB steps and goes on
+* in 3 dB steps to -10 dBm. The gain at typ had fallen only 0.75 dB at -16 dBm, so the pass
+* does not stop there. Low gain fits -28 to -16 dBm, where its cubic term is large enough to
+* see, and goes on to -10, -6, -3 and 0 dBm.
 if @vlowgain[dc] > 0
   set levels = ( 25.179m 35.566m 50.238m 70.963m 100.24m 200m 316.98m 447.74m 632.46m )
 else
-  set levels = ( 6.3246m 8.9337m 12.619m 17.825m 25.179m )
+  set levels = ( 6.3246m 8.9337m 12.619m 17.825m 25.179m 35.566m 50.238m 70.963m 100.24m 141.59m 200m )
 end
 
 * run each level
@@ -51,7 +52,7 @@ foreach level $levels
   tran 1p 4.5n 2n
   linearize emf outp outm xdut.vbin
   wrdata harmonic_{$&k}.dat v(emf) v(outp) v(outm)
-  wrdata lna_{$&k}.dat v(emf) v(xdut.vbin)
+  wrdata vbin_{$&k}.dat v(emf) v(xdut.vbin)
   let k = k + 1
 end
 .endc

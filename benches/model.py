@@ -140,8 +140,11 @@ def run(mode):
         cubic = complex_cubic(fitted)
         for name in HARMONIC_FIGURES:
             printed.append(("harmonic_" + name, fitted[name]))
-        printed.append(("cubic_spread_db", fitted["cubic_spread_db"]))
-        printed.append(("lna_iip3_dbm", harmonic.lna_iip3_dbm(directory / "harmonic", harmonic.LEVELS)))
+        printed += [
+            ("cubic_spread_db", fitted["cubic_spread_db"]),
+            ("harmonic_limit_dbm", fitted["limit_dbm"]),
+            ("vbin_iip3_dbm", harmonic.vbin_iip3_dbm(directory / "harmonic", harmonic.HIGH_LEVELS)),
+        ]
 
         finish(directory / "harmonic_lowgain", "harmonic", low_levels)
         fitted = figures_of(directory / "harmonic_lowgain", harmonic.lowgain_measure)
@@ -153,8 +156,8 @@ def run(mode):
             ("lowgain_cubic_spread_db", fitted["cubic_spread_db"]),
             ("lowgain_compression_db", fitted["compression_db"]),
             ("lowgain_limit_dbm", fitted["limit_dbm"]),
-            ("lowgain_lna_iip3_dbm", harmonic.lna_iip3_dbm(directory / "harmonic_lowgain",
-                                                           harmonic.LOWGAIN_LEVELS)),
+            ("lowgain_vbin_iip3_dbm", harmonic.vbin_iip3_dbm(directory / "harmonic_lowgain",
+                                                             harmonic.LOWGAIN_LEVELS)),
         ]
 
     # Run the compiled model at small signal in both modes
@@ -180,6 +183,9 @@ def run(mode):
             (prefix + "circuit_sds21_db", whole[prefix + "sds21_db"]),
             (prefix + "block_sum_error_db", model.gain_error(block_sum, whole[prefix + "sds21_db"])),
         ]
+
+    # Compare the model's Sds21 across the band, where only 5.2 GHz was fitted
+    printed += model.band_error(directory / "model_sparam", directory / "sparam")
 
     # Run the model with two tones in both modes, side by side
     if mode == "full":

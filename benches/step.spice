@@ -1,4 +1,4 @@
-Geobal LNA current after a gain step
+Geobal LNA and load currents after a gain step
 .include ../cells/geobal.spice
 
 * supply and reference
@@ -29,12 +29,14 @@ xdut rfin outp outm iref lowgain vdd 0 geobal
 .options chgtol=1e-12
 
 .control
-save lgdrive xdut.xlna.mid @r.xdut.xload.xld.r1[i]
+* M1's whole current flows in Ls, and the share that the cascode passes to the load in Ld
+save lgdrive xdut.xlna.mid @r.xdut.xinput.xls.r1[i] @r.xdut.xload.xld.r1[i]
 
 * no tone, so the step is limited to 100 ps
 tran 100p 750n
 
-let ilna = @r.xdut.xload.xld.r1[i]
-wrdata step.dat v(lgdrive) v(xdut.xlna.mid) ilna
+let ilna = @r.xdut.xinput.xls.r1[i]
+let iload = @r.xdut.xload.xld.r1[i]
+wrdata step.dat v(lgdrive) v(xdut.xlna.mid) ilna iload
 .endc
 .end

@@ -9,10 +9,11 @@ from measure import MeasureError, decibels, main, power_dbm, progress
 from measure.ngdata import read
 from measure.tone import FUNDAMENTAL, check_window, gain, load, phasor
 
-LEVELS = 5
+FIT_LEVELS = 5
+HIGH_LEVELS = 11
 LOWGAIN_LEVELS = 9
 LIMIT_DROP_DB = 1.0
-LNA_VECTORS = ["v(emf)", "v(xdut.vbin)"]
+VBIN_VECTORS = ["v(emf)", "v(xdut.vbin)"]
 
 
 def fit(amplitudes, gains, where):
@@ -78,13 +79,13 @@ def read_levels(directory, count):
 
 
 def fit_figures(directory, amplitudes, gains, seconds, thirds):
-    """The figures of the fit over the first LEVELS levels, harmonics from the top one."""
-    amplitudes, gains = amplitudes[:LEVELS], gains[:LEVELS]
+    """The figures of the fit over the first FIT_LEVELS levels, harmonics from the top one."""
+    amplitudes, gains = amplitudes[:FIT_LEVELS], gains[:FIT_LEVELS]
 
     # Fit all five levels, then every three of them
     gain0, cubic = fit(amplitudes, gains, directory)
     spread = []
-    for subset in itertools.combinations(range(LEVELS), 3):
+    for subset in itertools.combinations(range(FIT_LEVELS), 3):
         where = "%s levels %s" % (directory, " ".join(str(index + 1) for index in subset))
         _, part = fit(amplitudes[list(subset)], gains[list(subset)], where)
         spread.append(intercept_dbm(abs(part)))
@@ -96,12 +97,12 @@ def fit_figures(directory, amplitudes, gains, seconds, thirds):
         ("iip3_dbm", float(intercept_dbm(abs(cubic))), "%.4f"),
         ("iip3_compression_dbm", float(intercept_dbm(abs(cubic.real))), "%.4f"),
         ("compression_db", float(decibels(gains[-1] / gains[0])), "%.4f"),
-        ("hd2_dbc", float(decibels(seconds[LEVELS - 1])), "%.4f"),
-        ("hd3_dbc", float(decibels(thirds[LEVELS - 1])), "%.4f"),
+        ("hd2_dbc", float(decibels(seconds[FIT_LEVELS - 1])), "%.4f"),
+        ("hd3_dbc", float(decibels(thirds[FIT_LEVELS - 1])), "%.4f"),
     ]
-    for level in range(LEVELS):
+    for level in range(FIT_LEVELS):
         figures.append(("gain_db_%d" % (level + 1), float(decibels(gains[level])), "%.4f"))
-    for level in range(LEVELS):
+    for level in range(FIT_LEVELS):
         figures.append(("phase_deg_%d" % (level + 1), float(np.degrees(np.angle(gains[level]))), "%.4f"))
     figures.append(("cubic_spread_db", float(max(spread) - min(spread)), "%.4f"))
     return figures
@@ -130,14 +131,18 @@ def limit_dbm(levels_dbm, gains_db, where, drop_db=LIMIT_DROP_DB):
     return float(levels_dbm[lower] + share * (levels_dbm[upper] - levels_dbm[lower]))
 
 
-def lna_iip3_dbm(directory, count):
-    """IIP3 of the LNA alone, from v(vbin) against the EMF over the first LEVELS levels."""
-    check_count(directory, "lna", count)
+def vbin_iip3_dbm(directory, count):
+    """IIP3 of v(vbin) against the EMF, fitted over the first FIT_LEVELS levels.
+
+    vbin is the source of the common-gate device MB2, so the figure carries that device's own
+    input nonlinearity beside the LNA's, and it is not the LNA alone.
+    """
+    check_count(directory, "vbin", count)
     amplitudes, gains = [], []
-    for level in range(1, LEVELS + 1):
-        path = os.path.join(directory, "lna_%d.dat" % level)
+    for level in range(1, FIT_LEVELS + 1):
+        path = os.path.join(directory, "vbin_%d.dat" % level)
         progress("harmonic: reading %s" % path)
-        time, (emf, vbin) = read(path, LNA_VECTORS)
+        time, (emf, vbin) = read(path, VBIN_VECTORS)
         check_window(time, path)
         source = phasor(time, emf, FUNDAMENTAL)
         if abs(source) < 1e-15:
@@ -146,24 +151,28 @@ def lna_iip3_dbm(directory, count):
         gains.append(phasor(time, vbin, FUNDAMENTAL) / (source / 2.0))
         if abs(gains[-1]) < 1e-15:
             raise MeasureError("%s: no 5.2 GHz tone on vbin" % path)
-    check_rising(amplitudes, directory, "lna")
+    check_rising(amplitudes, directory, "vbin")
     _, cubic = fit(amplitudes, gains, directory)
     return float(intercept_dbm(abs(cubic)))
 
 
-def measure(directory):
-    return fit_figures(directory, *read_levels(directory, LEVELS))
-
-
-def lowgain_measure(directory):
-    """The fit over the first five low-gain levels, and the level at which the gain has fallen 1 dB."""
-    amplitudes, gains, seconds, thirds = read_levels(directory, LOWGAIN_LEVELS)
+def pass_figures(directory, count):
+    """The fit over the first five levels, and the level at which the gain has fallen 1 dB."""
+    amplitudes, gains, seconds, thirds = read_levels(directory, count)
     figures = fit_figures(directory, amplitudes, gains, seconds, thirds)
     levels_dbm = power_dbm(amplitudes)
     limit = limit_dbm(levels_dbm, decibels(gains), directory)
     progress("harmonic: gain %.3f dB at %.2f dBm, %.3f dB at %.2f dBm"
              % (decibels(gains[0]), levels_dbm[0], decibels(gains[-1]), levels_dbm[-1]))
     return figures + [("limit_dbm", limit, "%.4f")]
+
+
+def measure(directory):
+    return pass_figures(directory, HIGH_LEVELS)
+
+
+def lowgain_measure(directory):
+    return pass_figures(directory, LOWGAIN_LEVELS)
 
 
 if __name__ == "__main__":

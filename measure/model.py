@@ -10,6 +10,8 @@ from measure import sparam
 from measure.sparam import CENTRE, balance
 
 MODEL = "geobal_model"
+BAND_POINTS = (5.15e9, 5.25e9, 5.35e9)
+BAND_MODES = (("high_", "sparam.dat"), ("lowgain_", "sparam_lowgain.dat"))
 
 
 def single_point(path, vectors):
@@ -92,3 +94,25 @@ def small_signal(directory, name="sparam.dat"):
     imbalance, phase_error = balance(s[centre, 1, 0], s[centre, 2, 0], path)
     return {"sds21_db": float(decibels(mixed[centre, 0, 2])), "imbalance_db": imbalance,
             "phase_error_deg": phase_error}
+
+
+def band_sds21(path):
+    """Sds21 in dB of a three-port run at each of the band points."""
+    progress("model: reading %s" % path)
+    frequency, s = sparam.load(path)
+    indices = [point(frequency, target, path, "%.2f GHz" % (target / 1e9)) for target in BAND_POINTS]
+    return decibels(sparam.mixed_mode(frequency, s)[indices, 0, 2])
+
+
+def band_error(model_directory, circuit_directory):
+    """Largest abs(model - transistors) of Sds21 at the band points, in each mode and over both."""
+    figures = []
+    worst_error, worst_frequency = -1.0, None
+    for prefix, name in BAND_MODES:
+        error = np.abs(band_sds21(os.path.join(model_directory, name))
+                       - band_sds21(os.path.join(circuit_directory, name)))
+        index = int(np.argmax(error))
+        figures.append((prefix + "band_error_db", float(error[index])))
+        if error[index] > worst_error:
+            worst_error, worst_frequency = float(error[index]), BAND_POINTS[index]
+    return figures + [("band_error_db", worst_error), ("band_worst_ghz", worst_frequency / 1e9)]

@@ -140,8 +140,9 @@ def measure(directory):
     high = mode_figures(directory, "sparam.dat")
     low = mode_figures(directory, "sparam_lowgain.dat")
     step = value_of(high, "sds21_db") - value_of(low, "sds21_db")
+    shift = value_of(low, "s11_min_ghz") - value_of(high, "s11_min_ghz")
     return high + [("lowgain_" + name, value, style) for name, value, style in low] + [
-        ("gain_step_db", step, "%.4f")]
+        ("gain_step_db", step, "%.4f"), ("s11_min_shift_ghz", shift, "%.4f")]
 
 
 if __name__ == "__main__":

@@ -2,7 +2,6 @@
 
 import argparse
 import csv
-import datetime
 import io
 import json
 import math
@@ -28,6 +27,7 @@ from measure.noise import VECTORS as NOISE_VECTORS, noise_figure  # noqa: E402
 from measure.sparam import BAND, CENTRE, balance, input_to_differential, load, mixed_mode, mu  # noqa: E402
 from measure.standby import CURRENTS as STANDBY_CURRENTS, EDGE, STOP, VECTORS as STANDBY_VECTORS, WAKE  # noqa: E402
 from measure.step import VECTORS as STEP_VECTORS  # noqa: E402
+import run_identity  # noqa: E402
 
 MODEL_BENCHES = ("model", "model_gain")
 HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -93,9 +93,12 @@ def drawn_cells(config):
 
 # Run folder
 
-def run_date(report_path):
-    stamp = report_path.stat().st_mtime
-    return datetime.datetime.fromtimestamp(stamp, datetime.timezone.utc).strftime("%Y-%m-%d")
+def run_name(folder):
+    """Commit and times of the run, from the identity file that make signoff writes beside its folder."""
+    try:
+        return run_identity.text(run_identity.read(Path(str(folder) + ".run")))
+    except run_identity.IdentityError as error:
+        raise DatasheetError(str(error))
 
 
 def read_report(folder):
@@ -112,7 +115,7 @@ def read_report(folder):
         raise DatasheetError("garbled %s (%s)" % (path, error))
     if not isinstance(verdict, str) or not isinstance(name, str):
         raise DatasheetError("garbled %s (verdict or name is not text)" % path)
-    return {"verdict": verdict, "name": name, "date": run_date(path), "inputs": report.get("inputs", {}),
+    return {"verdict": verdict, "name": name, "date": run_name(folder), "inputs": report.get("inputs", {}),
             "items": items, "notes": notes}
 
 
@@ -172,9 +175,9 @@ def command_figure(folder, bench, corner, name):
     return figures[name]
 
 
-def lowgain_limit_text(config, folder):
-    """The input level where low gain has fallen 1 dB, at typ and at the corner where it is least."""
-    levels = {corner["name"]: command_figure(folder, "model", corner["name"], "lowgain_limit_dbm")
+def one_db_text(config, folder, name):
+    """The input level where a mode's gain has fallen 1 dB, at typ and at the corner where it is least."""
+    levels = {corner["name"]: command_figure(folder, "model", corner["name"], name)
               for corner in config["corners"]}
     least = min(levels, key=levels.get)
     return "%.1f dBm at typ and %.1f dBm at %s, the least of the corners" % (levels["typ"], levels[least], least)
@@ -395,8 +398,8 @@ def sparam_file(folder, where, name="sparam.dat"):
 
 def step_file(folder, where):
     path = folder / "spec" / "step" / where / "step.dat"
-    time, (drive, mid, current) = guarded(read, str(path), STEP_VECTORS)
-    return time, drive, mid, current
+    time, (drive, mid, lna, load) = guarded(read, str(path), STEP_VECTORS)
+    return time, drive, mid, lna, load
 
 
 def standby_file(folder, where, name="standby.dat"):
@@ -509,13 +512,14 @@ def plot_step(folder, corners, path, label):
     figure, (drive_axis, current_axis, mid_axis) = plt.subplots(3, 1, figsize=(6, 5), sharex=True,
                                                                  height_ratios=(1, 2, 1.4))
     for corner in corners:
-        time, drive, mid, current = step_file(folder, corner)
+        time, drive, mid, lna, load = step_file(folder, corner)
         colour = COLOURS.get(corner)
         drive_axis.plot(time * 1e9, drive, color=colour, linewidth=1)
-        current_axis.plot(time * 1e9, current * 1e3, color=colour, linewidth=1, label=corner)
+        current_axis.plot(time * 1e9, lna * 1e3, color=colour, linewidth=1, label=corner)
+        current_axis.plot(time * 1e9, load * 1e3, color=colour, linewidth=1, linestyle="--")
         mid_axis.plot(time * 1e9, mid, color=colour, linewidth=1)
     drive_axis.set_ylabel("drive (V)", fontsize=8)
-    current_axis.set_ylabel("LNA current (mA)", fontsize=8)
+    current_axis.set_ylabel("M1 in Ls (solid), load\nin Ld (dashed) (mA)", fontsize=8)
     mid_axis.set_ylabel("mid (V)", fontsize=8)
     mid_axis.set_xlabel("time (ns)")
     for axis in (drive_axis, current_axis, mid_axis):
@@ -695,7 +699,8 @@ def build(folder, template, output, config_path=None):
         "unmeasured": unmeasured_text(body),
         "corner_figures": corner_figures_table(config, values),
         "corners": corners_table(config),
-        "lowgain_limit": lowgain_limit_text(config, folder),
+        "highgain_limit": one_db_text(config, folder, "harmonic_limit_dbm"),
+        "lowgain_limit": one_db_text(config, folder, "lowgain_limit_dbm"),
         "standby_tail": standby_tail_table(config, folder),
     }
     text = fill(template.read_text(), fields, template)

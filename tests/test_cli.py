@@ -15,17 +15,17 @@ from wrdata import OMEGA, WINDOW, three_port, write_noise, write_sparam, write_t
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 FILES = {sparam: ["sparam.dat", "sparam_lowgain.dat"], noise: ["noise.dat", "noise_lowgain.dat"],
          tone: ["tran.dat"],
-         harmonic: ["harmonic_%d.dat" % level for level in range(1, 6)]}
+         harmonic: ["harmonic_%d.dat" % level for level in range(1, harmonic.HIGH_LEVELS + 1)]}
 FIGURES = {
     sparam: {"sds21_db", "s11_max_db", "imbalance_db", "phase_error_deg", "mu_min", "scs21_max_db",
              "mu_low", "s11_min_ghz"}
     | {"lowgain_" + name for name in ("sds21_db", "s11_max_db", "imbalance_db", "phase_error_deg",
                                       "mu_min", "scs21_max_db", "mu_low", "s11_min_ghz")}
-    | {"gain_step_db"},
-    noise: {"nf_db", "lowgain_nf_db"},
+    | {"gain_step_db", "s11_min_shift_ghz"},
+    noise: {"nf_db", "lowgain_nf_db", "gain_db", "lowgain_gain_db", "gain_step_db"},
     tone: {"gain_db", "vd_peak_v", "emf_peak_v"},
     harmonic: {"gain0_db", "cubic_mag_per_v2", "cubic_angle_deg", "iip3_dbm", "iip3_compression_dbm",
-               "compression_db", "hd2_dbc", "hd3_dbc", "cubic_spread_db"}
+               "compression_db", "hd2_dbc", "hd3_dbc", "cubic_spread_db", "limit_dbm"}
     | {"gain_db_%d" % level for level in range(1, 6)} | {"phase_deg_%d" % level for level in range(1, 6)},
 }
 

@@ -113,6 +113,99 @@ def test_small_signal_without_the_low_gain_file_fails(tmp_path):
         model.small_signal(tmp_path, "sparam_lowgain.dat")
 
 
+# Sds21 across the band against the transistors
+BAND = (5.15e9, 5.25e9, 5.35e9)
+
+
+def offsets(values, frequency=FREQUENCY):
+    """Zero dB everywhere but at the band points, which take the given values in turn."""
+    result = np.zeros(frequency.size)
+    for target, value in zip(BAND, values):
+        result[np.isclose(frequency, target, rtol=1e-9, atol=0)] = value
+    return result
+
+
+def band_run(directory, high=(0, 0, 0), low=(0, 0, 0), frequency=FREQUENCY, aside=0.0):
+    """A run of 12 dB Sds21 in high gain and 0 dB in low gain, moved by the offsets in dB."""
+    def matrix(sds21_db, values):
+        sds21 = 10 ** ((sds21_db + offsets(values, frequency)) / 20)
+        return three_port(s21=sds21 / np.sqrt(2), s31=-sds21 / np.sqrt(2), frequency=frequency)
+
+    directory.mkdir()
+    high_matrix = matrix(12.0, high)
+    high_matrix[np.isclose(frequency, 5.2e9, rtol=1e-9, atol=0), 1, 0] *= 10 ** (aside / 20)
+    write_sparam(directory, high_matrix, frequency=frequency, lowgain=matrix(0.0, low))
+    return directory
+
+
+def band_figures(model_directory, circuit_directory):
+    figures = model.band_error(model_directory, circuit_directory)
+    assert [name for name, _ in figures] == ["high_band_error_db", "lowgain_band_error_db", "band_error_db",
+                                             "band_worst_ghz"]
+    return dict(figures)
+
+
+def test_band_error_of_known_offsets(tmp_path):
+    flat = band_run(tmp_path / "model")
+    circuit = band_run(tmp_path / "circuit", high=(0.1, -0.2, 0.3), low=(0.05, -0.4, 0.1), aside=3.0)
+    figures = band_figures(flat, circuit)
+    assert figures["high_band_error_db"] == pytest.approx(0.3, abs=1e-6)
+    assert figures["lowgain_band_error_db"] == pytest.approx(0.4, abs=1e-6)
+    assert figures["band_error_db"] == pytest.approx(0.4, abs=1e-6)
+    assert figures["band_worst_ghz"] == pytest.approx(5.25, abs=1e-9)
+
+
+# The worst point in either mode, at each frequency, with the model above or below
+@pytest.mark.parametrize("worse", ["high", "low"])
+@pytest.mark.parametrize("index", [0, 1, 2])
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_band_error_picks_the_worst(tmp_path, worse, index, sign):
+    peak = [0.2, 0.2, 0.2]
+    peak[index] = 0.3
+    other = [0.25, 0.25, 0.25]
+    values = {"high": peak, "low": other} if worse == "high" else {"high": other, "low": peak}
+    shifted = band_run(tmp_path / "model", high=[sign * value for value in values["high"]],
+                       low=[sign * value for value in values["low"]])
+    figures = band_figures(shifted, band_run(tmp_path / "circuit"))
+    assert figures["band_error_db"] == pytest.approx(0.3, abs=1e-6)
+    assert figures["band_worst_ghz"] == pytest.approx(BAND[index] / 1e9, abs=1e-9)
+    assert figures["high_band_error_db"] == pytest.approx(0.3 if worse == "high" else 0.25, abs=1e-6)
+    assert figures["lowgain_band_error_db"] == pytest.approx(0.3 if worse == "low" else 0.25, abs=1e-6)
+
+
+@pytest.mark.parametrize("side", ["model", "circuit"])
+@pytest.mark.parametrize("missing", BAND)
+def test_band_point_missing_from_either_grid_fails(tmp_path, side, missing):
+    grid = FREQUENCY[~np.isclose(FREQUENCY, missing, rtol=1e-9, atol=0)]
+    assert grid.size == FREQUENCY.size - 1
+    runs = {name: band_run(tmp_path / name, frequency=grid if name == side else FREQUENCY)
+            for name in ("model", "circuit")}
+    with pytest.raises(MeasureError, match=r"%s.*no point at %.2f GHz" % (side, missing / 1e9)):
+        model.band_error(runs["model"], runs["circuit"])
+
+
+@pytest.mark.parametrize("side, name", [("model", "sparam.dat"), ("circuit", "sparam_lowgain.dat")])
+@pytest.mark.parametrize("value", [np.nan, np.inf])
+def test_band_value_not_finite_fails(tmp_path, side, name, value):
+    runs = {run: band_run(tmp_path / run) for run in ("model", "circuit")}
+    path = runs[side] / name
+    lines = path.read_text().splitlines()
+    row = int(np.argmin(np.abs(FREQUENCY - 5.35e9)))
+    tokens = lines[row].split()
+    tokens[10] = "%r" % value
+    lines[row] = " ".join(tokens)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="%s line %d column 11: value .* is not finite" % (name, row + 1)):
+        model.band_error(runs["model"], runs["circuit"])
+
+
+def test_band_run_without_low_gain_fails(tmp_path):
+    runs = {run: band_run(tmp_path / run) for run in ("model", "circuit")}
+    (runs["circuit"] / "sparam_lowgain.dat").unlink()
+    with pytest.raises(MeasureError, match="missing file.*circuit/sparam_lowgain.dat"):
+        model.band_error(runs["model"], runs["circuit"])
+
+
 # Compiled model on known parameters
 CARD = [("lna_gain_db", 19.5), ("lna_phase_deg", 122.0), ("balun_gain_db", -1.8),
         ("balun_phase_deg", -152.0), ("imbalance_db", 0.4), ("phase_error_deg", -2.5)]

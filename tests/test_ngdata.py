@@ -72,8 +72,19 @@ def test_bad_case_stops_noise_script(run, tmp_path, name):
 
 def test_good_case_through_noise_script(run, tmp_path):
     shutil.copy(case("good_noise.dat"), tmp_path / "noise.dat")
-    shutil.copy(case("good_noise.dat"), tmp_path / "noise_lowgain.dat")
+    shutil.copy(case("good_noise_lowgain.dat"), tmp_path / "noise_lowgain.dat")
     status, figures, errors = run(noise, tmp_path)
     assert status == 0, errors
-    expected = 10 * np.log10(1 + 3.1e-10 ** 2 / (4 * 1.380649e-23 * 290 * 50))
-    assert figures["nf_db"] == pytest.approx(expected, abs=1e-4)
+    source = 4 * 1.380649e-23 * 290 * 50
+    assert figures["nf_db"] == pytest.approx(10 * np.log10(1 + 3.1e-10 ** 2 / source), abs=1e-4)
+    assert figures["lowgain_nf_db"] == pytest.approx(10 * np.log10(1 + 9.6e-10 ** 2 / source), abs=1e-4)
+    step = 20 * np.log10(1.05e-8 / 3.1e-10) - 20 * np.log10(8.1e-9 / 9.6e-10)
+    assert figures["gain_step_db"] == pytest.approx(step, abs=1e-4)
+
+
+def test_same_case_in_both_modes_stops_noise_script(run, tmp_path):
+    shutil.copy(case("good_noise.dat"), tmp_path / "noise.dat")
+    shutil.copy(case("good_noise.dat"), tmp_path / "noise_lowgain.dat")
+    status, figures, errors = run(noise, tmp_path)
+    assert status != 0 and figures == {}
+    assert "did not switch" in error_line(errors)

@@ -235,6 +235,17 @@ def test_s11_minimum_outside_span_reads_its_edge(run, tmp_path):
     assert figures["s11_min_ghz"] == pytest.approx(7.0, abs=1e-9)
 
 
+# Shift of the S11 minimum from high gain to low gain, and its sign in both orders
+@pytest.mark.parametrize("high_ghz, low_ghz", [(5.27, 5.43), (5.43, 5.27)])
+def test_s11_minimum_shift_with_mode(run, tmp_path, high_ghz, low_ghz):
+    write_sparam(tmp_path, matched(dip(high_ghz * 1e9)), lowgain=matched(dip(low_ghz * 1e9)))
+    status, figures, errors = run(sparam, tmp_path)
+    assert status == 0, errors
+    assert figures["s11_min_ghz"] == pytest.approx(high_ghz, abs=1e-4)
+    assert figures["lowgain_s11_min_ghz"] == pytest.approx(low_ghz, abs=1e-4)
+    assert figures["s11_min_shift_ghz"] == pytest.approx(low_ghz - high_ghz, abs=2e-4)
+
+
 @pytest.mark.parametrize("index, low", [(0, True), (150, False)])
 def test_mu_low_is_the_first_point(run, tmp_path, index, low):
     s12 = peaked(0.1, 0.3, index)

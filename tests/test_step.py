@@ -14,6 +14,7 @@ TIME = np.linspace(0.0, 750e-9, 15001)
 HIGH_V = 1.2
 HIGH_MA = 2.0
 LOW_MA = 1.0
+LNA_MA = 4.0
 
 
 def drive(time=TIME, up=50e-9, down=400e-9, high=HIGH_V):
@@ -31,18 +32,29 @@ def current(tau_up, tau_down, high_ma=HIGH_MA, low_ma=LOW_MA, time=TIME):
     return 1e-3 * values
 
 
+def lna(tau_up=2e-9, tau_down=2e-9, dip_up=0.1, dip_down=0.1, time=TIME):
+    """M1's current, steady at LNA_MA but for a dip at the end of each 1 ns edge that recovers exponentially, in amperes."""
+    values = np.full(time.shape, LNA_MA)
+    for edge, tau, depth in ((51e-9, tau_up, dip_up), (401e-9, tau_down, dip_down)):
+        after = time >= edge
+        values[after] -= LNA_MA * depth * np.exp(-(time[after] - edge) / tau)
+    return 1e-3 * values
+
+
 def mid(time=TIME):
     """0.5 V with a 0.3 V dip at 55 ns, and a lower dip at 10 ns before the first edge."""
     return 0.5 - 0.2 * np.exp(-((time - 55e-9) / 2e-9) ** 2) - 0.4 * np.exp(-((time - 10e-9) / 1e-9) ** 2)
 
 
-def write_step(directory, ilna, lgdrive=None, time=TIME):
+def write_step(directory, iload, ilna=None, lgdrive=None, vmid=None, time=TIME):
     lgdrive = drive(time) if lgdrive is None else lgdrive
-    return write(directory / "step.dat", time, [lgdrive, mid(time), ilna])
+    ilna = lna(time=time) if ilna is None else ilna
+    vmid = mid(time) if vmid is None else vmid
+    return write(directory / "step.dat", time, [lgdrive, vmid, ilna, iload])
 
 
-def figures_of(run, tmp_path, ilna, **others):
-    write_step(tmp_path, ilna, **others)
+def figures_of(run, tmp_path, iload, **others):
+    write_step(tmp_path, iload, **others)
     status, figures, errors = run(step, tmp_path)
     assert status == 0, errors
     assert "=" not in errors
@@ -66,9 +78,48 @@ def test_known_settling(run, tmp_path, tau_up, tau_down):
     assert figures["settle_up_ns"] == pytest.approx(up_ns, abs=0.05)
     assert figures["settle_down_ns"] == pytest.approx(down_ns, abs=0.05)
     assert figures["settle_ns"] == pytest.approx(max(up_ns, down_ns), abs=0.05)
-    assert figures["ilna_high_ma"] == pytest.approx(HIGH_MA, rel=1e-4)
-    assert figures["ilna_low_ma"] == pytest.approx(LOW_MA, rel=1e-4)
+    assert figures["load_settle_ns"] == pytest.approx(max(up_ns, down_ns), abs=0.05)
+    assert figures["iload_high_ma"] == pytest.approx(HIGH_MA, rel=1e-4)
+    assert figures["iload_low_ma"] == pytest.approx(LOW_MA, rel=1e-4)
     assert figures["mid_min_v"] == pytest.approx(0.3, abs=1e-3)
+
+    # M1's current dips by a tenth at the end of the edge and is back in the band of its 4 mA 2 ln 5 ns later
+    assert figures["lna_settle_ns"] == pytest.approx(1 + 2 * np.log(5), abs=0.05)
+    assert figures["ilna_high_ma"] == pytest.approx(LNA_MA, rel=1e-4)
+    assert figures["ilna_low_ma"] == pytest.approx(LNA_MA, rel=1e-4)
+    assert figures["ilna_dip_pct"] == pytest.approx(10.0, abs=1e-3)
+
+
+# M1's current in Ls settling later than the share in Ld, on either edge
+@pytest.mark.parametrize("tau_up, tau_down", [(20e-9, 2e-9), (2e-9, 20e-9)])
+def test_lna_current_settling_later(run, tmp_path, tau_up, tau_down):
+    figures = figures_of(run, tmp_path, current(5e-9, 5e-9), ilna=lna(tau_up, tau_down))
+
+    # The dip of a tenth of 4 mA leaves the 2 % band for tau ln 5 after the 1 ns edge
+    up_ns = max(1e-9 + tau_up * np.log(5), 5e-9 * np.log(50)) * 1e9
+    down_ns = max(1e-9 + tau_down * np.log(5), 5e-9 * np.log(25)) * 1e9
+    assert figures["settle_up_ns"] == pytest.approx(up_ns, abs=0.05)
+    assert figures["settle_down_ns"] == pytest.approx(down_ns, abs=0.05)
+    assert figures["settle_ns"] == pytest.approx(1 + 20 * np.log(5), abs=0.05)
+    assert figures["lna_settle_ns"] == pytest.approx(1 + 20 * np.log(5), abs=0.05)
+    assert figures["load_settle_ns"] == pytest.approx(5 * np.log(50), abs=0.05)
+
+
+# The deeper dip of M1's current in both orders
+@pytest.mark.parametrize("dip_up, dip_down", [(0.13, 0.05), (0.05, 0.13)])
+def test_deeper_dip(run, tmp_path, dip_up, dip_down):
+    figures = figures_of(run, tmp_path, current(5e-9, 5e-9), ilna=lna(dip_up=dip_up, dip_down=dip_down))
+    assert figures["ilna_dip_pct"] == pytest.approx(13.0, abs=1e-3)
+
+
+# The lowest point of mid on either edge, and none before the first
+@pytest.mark.parametrize("up_v, down_v", [(0.15, 0.25), (0.25, 0.15)])
+def test_mid_minimum_on_either_edge(run, tmp_path, up_v, down_v):
+    vmid = (0.5 - (0.5 - up_v) * np.exp(-((TIME - 55e-9) / 2e-9) ** 2)
+            - (0.5 - down_v) * np.exp(-((TIME - 405e-9) / 2e-9) ** 2)
+            - 0.45 * np.exp(-((TIME - 10e-9) / 1e-9) ** 2))
+    figures = figures_of(run, tmp_path, current(5e-9, 5e-9), vmid=vmid)
+    assert figures["mid_min_v"] == pytest.approx(0.15, abs=1e-3)
 
 
 def test_band_is_two_percent_of_the_final_current(run, tmp_path):
@@ -92,13 +143,14 @@ def test_uneven_time_steps(run, tmp_path):
     time = np.concatenate([coarse[coarse < 49.9e-9], np.linspace(50e-9, 60e-9, 501),
                            coarse[(coarse > 60.1e-9) & (coarse < 399.9e-9)], np.linspace(400e-9, 410e-9, 501),
                            coarse[coarse > 410.1e-9]])
-    figures = figures_of(run, tmp_path, current(8e-9, 6e-9, time=time), lgdrive=drive(time), time=time)
+    figures = figures_of(run, tmp_path, current(8e-9, 6e-9, time=time), ilna=lna(time=time), lgdrive=drive(time),
+                         time=time)
     assert figures["settle_up_ns"] == pytest.approx(8 * np.log(50), abs=0.1)
     assert figures["settle_down_ns"] == pytest.approx(6 * np.log(25), abs=0.1)
 
 
 # Currents that must not give a figure
-@pytest.mark.parametrize("ilna, message", [
+@pytest.mark.parametrize("iload, message", [
     (current(200e-9, 5e-9), "not settled"),
     (current(5e-9, 200e-9), "not settled"),
     (current(5e-9, 5e-9) + 1e-6 * (TIME / 1e-9), "not settled"),
@@ -106,8 +158,18 @@ def test_uneven_time_steps(run, tmp_path):
     (current(5e-9, 5e-9, high_ma=1.0, low_ma=2.0), "no gain step"),
     (-current(5e-9, 5e-9), "not a current into the drain"),
 ])
-def test_bad_current_fails(run, tmp_path, ilna, message):
-    write_step(tmp_path, ilna)
+def test_bad_current_fails(run, tmp_path, iload, message):
+    write_step(tmp_path, iload)
+    assert message in failure(run, tmp_path)
+
+
+@pytest.mark.parametrize("ilna, message", [
+    (lna(tau_up=200e-9), "LNA current in Ls after the up edge is not settled"),
+    (lna(tau_down=200e-9), "LNA current in Ls after the down edge is not settled"),
+    (-lna(), "not a current into Ls"),
+])
+def test_bad_lna_current_fails(run, tmp_path, ilna, message):
+    write_step(tmp_path, current(5e-9, 5e-9), ilna=ilna)
     assert message in failure(run, tmp_path)
 
 
@@ -128,7 +190,7 @@ def test_misplaced_edges_fail(run, tmp_path, lgdrive, message):
 # Files that cannot be read
 def test_short_record_fails(run, tmp_path):
     time = TIME[TIME <= 600e-9]
-    write_step(tmp_path, current(5e-9, 5e-9, time=time), lgdrive=drive(time), time=time)
+    write_step(tmp_path, current(5e-9, 5e-9, time=time), ilna=lna(time=time), lgdrive=drive(time), time=time)
     assert "record runs from 0 to 600" in failure(run, tmp_path)
 
 
@@ -157,6 +219,7 @@ def test_command_line(tmp_path):
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
     figures = parse_figures(result.stdout)
-    assert set(figures) == {"settle_up_ns", "settle_down_ns", "settle_ns", "ilna_high_ma", "ilna_low_ma",
+    assert set(figures) == {"settle_up_ns", "settle_down_ns", "settle_ns", "lna_settle_ns", "load_settle_ns",
+                            "ilna_high_ma", "ilna_low_ma", "ilna_dip_pct", "iload_high_ma", "iload_low_ma",
                             "mid_min_v"}
     assert figures["settle_ns"] == pytest.approx(10 * np.log(50), abs=0.05)

@@ -55,11 +55,15 @@ def write_sparam(directory, s, frequency=FREQUENCY, lowgain=None):
     return os.path.join(directory, "sparam.dat")
 
 
-def write_noise(directory, inoise, frequency=np.array([5.2e9]), lowgain=None):
-    """Write the high-gain run, and the low-gain run (the same density unless given)."""
-    onoise = np.full(frequency.shape, 1e-8)
-    for name, density in (("noise.dat", inoise), ("noise_lowgain.dat", inoise if lowgain is None else lowgain)):
-        write(os.path.join(directory, name), frequency, [np.broadcast_to(np.asarray(density, float), frequency.shape), onoise])
+def write_noise(directory, inoise, frequency=np.array([5.2e9]), lowgain=None, gain=10.0, lowgain_gain=2.5):
+    """Write the high-gain run, and the low-gain run (the same input density unless given).
+
+    The output density is the input density times the voltage gain of each mode, 12 dB apart by default.
+    """
+    for name, density, mode_gain in (("noise.dat", inoise, gain),
+                                     ("noise_lowgain.dat", inoise if lowgain is None else lowgain, lowgain_gain)):
+        density = np.broadcast_to(np.asarray(density, float), frequency.shape)
+        write(os.path.join(directory, name), frequency, [density, mode_gain * density])
     return os.path.join(directory, "noise.dat")
 
 

@@ -8,6 +8,8 @@ From {{run}}.
 
 {{corner_figures}}
 
+High gain holds 1 dB up to {{highgain_limit}}.
+
 Low gain holds 1 dB up to {{lowgain_limit}}.
 
 Standby tail:
