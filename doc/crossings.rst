@@ -1,7 +1,7 @@
 Crossings
 =========
 
-The four corners of the sign-off pair the slow process with low supply and the fast process with high supply. The crossings that the specification's ranges also allow were run once outside CI, with ``make crossings`` on 2026-12-23, on the three extracted cores with the output match and the inductors from their SPICE. The run is ``signoff run crossings/crossings.toml``, which holds the shortest bench of each block (``sparam`` for the match and the balun, ``noise`` for the LNA, ``bias`` for the bias network) and no mismatch.
+The four corners of the sign-off pair the slow process with low supply and the fast process with high supply. The crossings that the specification's ranges also allow were run once outside CI, with ``make crossings`` on 2026-12-23, recorded in commit c9ff7e2 (2026-12-23 08:49 UTC) and its table regenerated in commit eab746e, on the three extracted cores before the cascode was split with the output match and the inductors from their SPICE. The run is ``signoff run crossings/crossings.toml``, which holds the shortest bench of each block (``sparam`` for the match and the balun, ``noise`` for the LNA, ``bias`` for the bias network) and no mismatch.
 
 ================================ ======= ====== ======= ===================================
 Crossing                         MOS     Supply Temp.   Resistors, capacitors, HBT

@@ -1,7 +1,7 @@
 Balance over 300 mismatch samples
 =================================
 
-The sign-off judges imbalance and phase error on 40 fixed-seed mismatch samples at slow_cold, whose sigma carries about 11 percent of error. The same bench was run once on 300 samples outside CI, with ``make mismatch300`` on 2026-12-23 (``signoff sim signoff/geobal.toml sparam --corner slow_cold --samples 300``), on the three extracted cores. The 40-sample figures come from ``signoff run signoff/geobal.toml`` of the same day.
+The sign-off judges imbalance and phase error on 40 fixed-seed mismatch samples at slow_cold, whose sigma carries about 11 percent of error. The same bench was run once on 300 samples outside CI, with ``make mismatch300`` (``signoff sim signoff/geobal.toml sparam --corner slow_cold --samples 300``), recorded in commit c9ff7e2 (2026-12-23 08:49 UTC), on the three extracted cores before the cascode was split. The 40-sample figures come from the sign-off run of the same circuit that this commit records.
 
 ================================= ============ ============
 Figure at 5.2 GHz, slow_cold      40 samples   300 samples

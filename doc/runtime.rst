@@ -158,3 +158,27 @@ The ``standby`` bench runs two transients of 56 us with no tone, one in each gai
    * - ``.ci/run`` on a fresh clone with an empty HOME, four cores drawn, with standby and the Touchstone files (commit e26a70d)
      - 13 min 21 s
      -
+
+Gain-step repairs
+-----------------
+
+The high-gain pass of the harmonic deck runs eleven levels instead of five, which lengthens the ``model`` bench. The Python packages live in a virtual environment under ``build/``. The times below were taken on 2026-12-24, on the 8-core machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall time
+     - CPU time
+   * - ``signoff sim signoff/geobal.toml model --corner C --samples 0``, extracted, two side by side, commit acdb4aa with the new levels uncommitted
+     - 7 min 20 s to 8 min 26 s a corner
+     -
+   * - ``make deps model layout`` in a clean clone, the environment built from the development Python with every pinned package already there
+     - about 9 s
+     -
+   * - ``make deps HOST_PYTHON=/usr/bin/python3`` in a scratch copy, the environment built from Debian's Python 3.13, every pinned package fetched from PyPI, after which ``make model pytest`` in a copy of the work tree of this change, on that environment, passed all 460 tests
+     - not timed, under 10 min
+     -
+   * - ``make signoff`` on a clean clone of commit 4de2b7f, all five configurations (``signoff/geobal.toml`` 11 min 46 s)
+     - 12 min 20 s
+     -

@@ -19,10 +19,10 @@ Levels
 Per-tone level EMF amplitude       Margin
 ============== =================== =====================================
 -40 dBm        6.3246 mV           32 dB below the transistor IIP3
--31 dBm        17.825 mV           23 dB below it, and a two-tone peak 3 dB under -22 dBm
+-31 dBm        17.825 mV           23 dB below it, and a two-tone peak at -25 dBm
 ============== =================== =====================================
 
-Both levels are at least 20 dB below the transistor IIP3 that the harmonic bench gives (-8.1 dBm at fast_cold to -3.2 dBm at slow_hot), because a two-tone IIP3 taken near the intercept reads low by the compression of the fundamental. Two equal tones peak 6 dB above one tone of the same level, and the balun devices leave the weak-nonlinear range near -22 dBm of a single tone, so the upper level is held 9 dB below that. The lower level is the one that gives the intercept. The upper level checks that IM3 rises 2 dB for each dB of input.
+Both levels are at least 20 dB below the transistor IIP3 that the harmonic bench gives (-8.1 dBm at fast_cold to -3.2 dBm at slow_hot), because a two-tone IIP3 taken near the intercept reads low by the compression of the fundamental. Two equal tones peak 6 dB above one tone of the same level. The levels were chosen when the plan put the end of the weak-nonlinear range of high gain near -22 dBm of a single tone, and the upper level was held 9 dB below that. The harmonic deck has since measured the single-tone gain still within 0.3 dB of its value at -40 dBm up to -19 dBm, and 1 dB down at -14.9 to -16.9 dBm (the note on the high-gain limit levels), so both levels lie inside the weak-nonlinear range with more margin than planned. The lower level is the one that gives the intercept. The upper level checks that IM3 rises 2 dB for each dB of input.
 
 The numerical floor of the run lies far below IM3. The highest bin that no product reaches sits between -139 and -130 dBc in the four runs, against IM3 of -64 to -67 dBc at -40 dBm. The deck therefore keeps the tolerances of the sign-off (``reltol=1e-4``, Gear integration, 1 ps step).
 
@@ -40,7 +40,7 @@ Each run has its own folder, so the levels and corners can run side by side. Use
 Results
 -------
 
-The figures below were made on 2026-12-23 by ``signoff sim twotone/twotone.toml twotone --corner CORNER --at tone=LEVEL`` at the corner and level of each row, on the three extracted cores.
+The figures below were recorded in commit 7c72c5e (2026-12-23 12:30 UTC), before the cascode was split, and made by ``signoff sim twotone/twotone.toml twotone --corner CORNER --at tone=LEVEL`` at the corner and level of each row, on the three extracted cores.
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +93,7 @@ At typ the upper level moves IIP3 by 0.3 dB, and IM3 rises 2.07 and 1.97 dB for 
 Against the model
 -----------------
 
-The table below sets each run against the model's IIP3 at the same corner, from ``signoff run signoff/geobal.toml`` of 2026-12-23 (release run, ``model`` bench), where the lowest model IIP3 lies at fast_cold. The four runs were made by hand with the commands that ``make twotone`` gives, and ``scripts/twotone_table.py`` wrote the table from their logs and that run's values.
+The table below sets each run against the model's IIP3 at the same corner, from the release run of ``signoff run signoff/geobal.toml`` recorded in commit 870dd20 (2026-12-23 10:05 UTC, ``model`` bench), where the lowest model IIP3 lies at fast_cold. The four runs were made by hand with the commands that ``make twotone`` gives, and ``scripts/twotone_table.py`` wrote the table from their logs and that run's values.
 
 .. include:: twotone_table.rst
 

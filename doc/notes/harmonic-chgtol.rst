@@ -21,7 +21,7 @@ Both passes set ``chgtol=1e-12``. It was first given as the ``option`` command i
      - Gain of each level
      - Fitted IIP3
      - ``cubic_spread_db``
-     - LNA alone
+     - IIP3 at ``vbin``
    * - high gain, fast_cold
      - 2 min 44 s instead of 26 min
      - 0.0023 dB lower and 0.23 deg later at every level

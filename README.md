@@ -4,7 +4,7 @@ Geobal is a 5.2 GHz low-noise amplifier with an integrated active balun, for the
 
 A cascode common-source LNA with inductive source degeneration is matched to 50 ohm at its input. Its output drives a common-source/common-gate active balun. The common-gate device MB2 takes the signal on its source, and the common-source device MB1 takes it on its gate, so the two drain currents are in antiphase. Their balance rests on equal branch transconductances, a solid AC ground on the gate of MB2, and one bias line for both gates. Each drain has an L-section into its 50 ohm load. A current-mirror bias network is fed by a 50 uA reference from the bench.
 
-The cascode of the LNA is split in three groups, so that a `lowgain` input can send three quarters of the signal current into `vdd` and step the gain down by 12 dB for strong signals. The input match, the LNA current and the balun are the same in both gain modes.
+The cascode of the LNA is split in three groups, so that a `lowgain` input can send three quarters of the signal current into `vdd` and step the gain down by 12 dB for strong signals. The LNA current and the balun are the same in both gain modes, and the input match moves up by about 0.16 GHz in low gain.
 
 ```
                  Lg                                              Lbp   outcouple
@@ -29,7 +29,7 @@ The cascode of the LNA is split in three groups, so that a `lowgain` input can s
 | low gain | high | 50 uA | M2A into `Ld`, M2D into `vdd` (12 and 36 fingers) | about 12 dB less |
 | standby | either | stopped | none, every bias line falls towards `vss` | none |
 
-The cascode M2 has 84 fingers in three groups on the node `mid` above M1. M2A (12 fingers, gate on `casc`) always feeds `Ld`. M2S (36 fingers, gate on `casc_hi`) feeds `Ld` in high gain, and M2D (36 fingers, gate on `casc_lo`) feeds `vdd` in low gain. In either mode 48 fingers conduct at the same gate voltage, so M1, its current and the input match do not move, and the signal current divides by width, a quarter into `Ld` in low gain. Two CMOS inverters inside `lna` drive `casc_hi` and `casc_lo` from `lowgain`, each through a 1 kohm rppd into its own 3 pF MIM, which holds the line at AC ground. `lowgain` is a 1.2 V CMOS input that draws no static current. The IP holds no clock and no logic, because the decision to step the gain belongs to the automatic gain control of the radio.
+The cascode M2 has 84 fingers in three groups on the node `mid` above M1. M2A (12 fingers, gate on `casc`) always feeds `Ld`. M2S (36 fingers, gate on `casc_hi`) feeds `Ld` in high gain, and M2D (36 fingers, gate on `casc_lo`) feeds `vdd` in low gain. In either mode 48 fingers conduct at the same gate voltage, so M1 and its current do not move, and the signal current divides by width, a quarter into `Ld` in low gain. The input still sees the mode through the gate-drain capacitance of M1, because the impedance at `mid` changes when M2D takes its share to `vdd`, so the least S11 moves up in frequency in low gain (`s11_min_shift_ghz`, given under Results). Two CMOS inverters inside `lna` drive `casc_hi` and `casc_lo` from `lowgain`, each through a 1 kohm rppd into its own 3 pF MIM, which holds the line at AC ground. `lowgain` is a 1.2 V CMOS input that draws no static current. The IP holds no clock and no logic, because the decision to step the gain belongs to the automatic gain control of the radio.
 
 The cost of the split to the high-gain rows, measured on the schematic before the layout was changed, and the behaviour of the lines while they switch are described in `doc/gain_step.rst`.
 
@@ -42,7 +42,7 @@ The `standby` bench starts from the running state, stops `iref` with a 10 ns edg
 
 ## Results
 
-Every figure below comes from `signoff run signoff/geobal.toml` in the sign-off run of commit b37eafd (2026-12-24, 00:30 to 00:41 UTC), unless it names another run. The four cores `lna`, `balun`, `bias` and `outcouple` are drawn and extracted (capacitance only), and the six inductors (lumped Q = 10 models) and the wire loads to them come from their SPICE. The IIP3 and the agreement come from the Verilog-A model, which the `model` bench fills at each corner and in each gain mode from the block benches on the same extraction. The run ends in SIGNOFF PASS, and its three planted faults are caught at every corner. `make signoff` ran all five configurations in 10 min 47 s, each ending in SIGNOFF PASS.
+Every figure below comes from `signoff run signoff/geobal.toml` in the sign-off run of commit 4de2b7f (2026-12-24, 02:47 to 02:59 UTC), unless it names another run. `make signoff` writes the commit and the times of each configuration's run beside its run folder (`build/signoff/NAME.run`), and the datasheet cites its run from that file. The four cores `lna`, `balun`, `bias` and `outcouple` are drawn and extracted (capacitance only), and the six inductors (lumped Q = 10 models) and the wire loads to them come from their SPICE. The IIP3 and the agreement come from the Verilog-A model, which the `model` bench fills at each corner and in each gain mode from the block benches on the same extraction. The run ends in SIGNOFF PASS, and its three planted faults are caught at every corner. `make signoff` ran all five configurations in 12 min 20 s, each ending in SIGNOFF PASS, in a clean clone of that commit.
 
 The specification judges high gain. The low-gain column gives the same figure with `lowgain` high, at its own worst corner, from the same run. The low-gain limits are the project's own rows (the architecture's mode rows), and where the low-gain column has none the figure is printed only.
 
@@ -60,20 +60,29 @@ The specification judges high gain. The low-gain column gives the same figure wi
 | IIP3 | at least -15 dBm, model | -6.22 dBm | -7.82 dBm | fast_cold | 4.51 dBm | 1.44 dBm at slow_hot (-8 dBm) | model |
 | Model against transistors | at most 0.5 dB | 3e-9 dB | 1.3e-7 dB | fast_cold | 2.2e-7 dB | 3.9e-7 dB at fast_cold (0.5 dB) | model and extracted cores |
 
-The rows of the gain step and of standby, from the same run:
+The rows of the gain modes and of standby, from the same run:
 
 | Row | Limit | typ | Worst | Where | Netlist |
 |---|---|---|---|---|---|
 | `gain_step`, high-gain less low-gain Sds21 | 10 to 14 dB | 12.68 dB | 12.43 to 12.88 dB | slow_cold, fast_cold | extracted cores |
 | `compression_lowgain`, gain at -16 dBm less gain at -28 dBm | within 1 dB | -0.07 dB | -0.15 dB | slow_hot | extracted cores |
-| `step_settle`, LNA current within 2 % after `lowgain` switches | at most 100 ns | 48.4 ns | 71.8 ns | slow_hot | extracted cores |
+| `step_settle`, M1's current in `Ls` and the load current in `Ld` within 2 % after `lowgain` switches | at most 100 ns | 48.4 ns | 71.8 ns | slow_hot | extracted cores |
+| `step_headroom`, least voltage on `mid` during either edge | at least 0.15 V | 0.345 V | 0.207 V | slow_cold | extracted cores |
+| `model_band_agreement`, model against transistors at 5.15, 5.25 and 5.35 GHz, both modes | at most 0.5 dB | 0.27 dB | 0.30 dB | fast_cold | model and extracted cores |
+| Input where the high-gain gain has fallen 1 dB (printed) | | -15.5 dBm | -16.9 dBm | fast_cold | extracted cores |
 | Input where the low-gain gain has fallen 1 dB (printed) | | -6.2 dBm | -8.3 dBm | slow_hot | extracted cores |
 | `standby_current`, supply current 50 us after `iref` stops | at most 1 uA | 0.555 uA | 0.662 uA | slow_hot | extracted cores |
 | `wake`, LNA and balun currents within 1 % after `iref` returns | at most 1 us | 0.377 us | 0.462 us | slow_hot | extracted cores |
 
+In the step, M1's current (read in the loss resistor of `Ls`) is the same in both modes within 0.1 percent, 3.72 mA at typ, and dips by 8.6 to 13.6 percent (slow_hot) while the lines cross. It is back within 2 percent 17 to 44 ns after the slower edge, before the load current in `Ld` (3.72 mA in high gain and 0.93 mA in low gain at typ), which sets `step_settle` at every corner. `mid` falls to 0.207 V at slow_cold and 0.226 V at slow_hot from about 0.35 V and 0.39 V settled, so M1 keeps at least 57 mV above the row's 0.15 V, and the drivers were not changed.
+
+The least S11 lies higher in low gain at every corner, by 0.156 GHz at typ (5.269 to 5.425 GHz) and by 0.204 GHz at fast_cold (5.299 to 5.504 GHz), where the worst in-band S11 goes from -18.3 dB to -16.4 dB (`s11_min_shift_ghz` of the `sparam` bench). The noise bench checks that its low-gain run switched: the gain from the source to the output that the two noise densities imply falls by 12.68 dB at typ, equal to `gain_step` within 1e-4 dB at every corner, and the measurement fails below 6 dB.
+
+Some rows hold by construction, so they show that a figure is carried through rather than check the circuit again. `imbalance_lowgain` and `phase_error_lowgain` equal the high-gain rows on every one of the 40 samples, because the split of `outp` against `outm` is a ratio of two transfers from the one node `vbin`, which the mode does not change. `mu_lowgain` equals `mu`, because both are least at 0.1 GHz, where mu is 1/abs(S22) of the output network. `model_agreement`, `model_agreement_lowgain` and `block_sum` hold for any circuit, because the LNA and balun gains of the model are measured in place at 5.2 GHz and their product is Sds21. The model meets a test that it could fail in `model_sds21` and in `model_band_agreement`, which compares its Sds21 with the transistors' at 5.15, 5.25 and 5.35 GHz, where it was not fitted. The model's gain moves by less than 0.1 dB per 100 MHz (the document on the model), while the transistors' rises from 5.15 to 5.35 GHz by 0.11 to 0.44 dB, most in low gain, so the worst point of every corner lies at 5.35 GHz (0.27 dB at typ and 0.30 dB at fast_cold).
+
 The supply current after `iref` stops falls from 26.2 uA at 1 us to 4.8 uA at 5 us and 1.3 uA at 20 us at typ (28.9, 5.2 and 1.4 uA at slow_hot). Both gain modes give the same tail within 1 nA and the same wake-up within 0.2 ns, because the gain mode changes only where M1's current returns to the supply. MB2's branch is the last to settle at every corner. The tail at each corner is tabled and drawn in the datasheet.
 
-The release run, `signoff run --release` on `signoff/geobal.toml`, `signoff/lna.toml`, `signoff/balun.toml` and `signoff/bias.toml` of 2026-12-23, was made before the gain step and ended in SIGNOFF PASS on each. It has not been made again since. What stays in `signoff/pending` are the findings kept open from the layout and the sign-off's labels.
+The release run, `signoff run --release` on `signoff/geobal.toml`, `signoff/lna.toml`, `signoff/balun.toml` and `signoff/bias.toml`, recorded in commit 870dd20 (2026-12-23 10:05 UTC), was made before the gain step and ended in SIGNOFF PASS on each. It has not been made again since. What stays in `signoff/pending` are the findings kept open from the layout and the sign-off's labels.
 
 The bias network is fed from `iref` and holds no self-biased loop, so it needs no start-up circuit. The `supply` and `bias` benches start from power-up with the supply and the reference ramping together, and the benches that start from the operating point set a node guess on `iref` (the note on the reference operating point). The transient gain is within 0.01 dB of Sds21 at every corner, as it must be, since both are referred to the available power of the source. Mu is least at 0.1 GHz, where a 1.6 kohm bleed resistor on each output gives the output port its loss. The bleed was 2 kohm until the output coupling was drawn, which left mu at 1.046 at slow_hot, and the shorter resistor raises the least mu to 1.058 for 0.03 dB of Sds21 (the note on low-frequency mu).
 
@@ -90,11 +99,11 @@ The balance of the balun with no mismatch, from the `sparam` runs of the same si
 | slow_cold | 0.136 dB | 0.29 deg |
 | fast_cold | 0.016 dB | 1.70 deg |
 
-`Rb1` and `Rb2` went from 10 kohm to 5.7 kohm, so that the gate of MB2 behind `Cg` can wake within 1 us. On the balun alone (`signoff sim signoff/balun.toml balun`, extracted, 2026-12-23) the phase error with no mismatch moved from 0.23, -1.29, 0.27 and 1.59 deg to 0.27, -1.25, 0.30 and 1.64 deg at typ, slow_hot, slow_cold and fast_cold.
+`Rb1` and `Rb2` went from 10 kohm to 5.7 kohm, so that the gate of MB2 behind `Cg` can wake within 1 us. On the balun alone (`signoff sim signoff/balun.toml balun`, extracted, recorded in commit aeded3c of 2026-12-23) the phase error with no mismatch moved from 0.23, -1.29, 0.27 and 1.59 deg to 0.27, -1.25, 0.30 and 1.64 deg at typ, slow_hot, slow_cold and fast_cold.
 
 Every current source keeps at least 0.1 V over its saturation voltage. Extraction renames the devices inside a drawn core, so the `bias` bench no longer reads them. It steps the supply down by 0.1 V after power-up and reads how far `vb`, `vbal` and the LNA current move, and the least drain-source voltage of MB1 and MB2 from the nets. Each bound is the move that a source within 0.1 V of saturation shows at the corner where that move is least, found on the schematic in a sweep of the supply against the device probes of the earlier bench (the note on the bias step).
 
-The table puts both side by side at every corner. The probe margins come from a run of the earlier probes beside the new bench on the schematic (`signoff sim` of a scratch configuration at each corner's supply, 2026-12-23, before the standby bleed), and the new figures from the sign-off run of commit b37eafd (2026-12-24, 00:30 to 00:41 UTC).
+The table puts both side by side at every corner. The probe margins come from a run of the earlier probes beside the new bench on the schematic (`signoff sim` of a scratch configuration at each corner's supply, recorded in commit d82ce63 of 2026-12-23, before the standby bleed), and the new figures from the sign-off run of commit 4de2b7f (2026-12-24, 02:47 to 02:59 UTC).
 
 | Corner | M1 | M2 | MB1 | MB2 | MN1 | MP1 | MP2 | LNA current move | `vb` move | `vbal` move | MB1, MB2 drain-source |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -112,7 +121,7 @@ The datasheet in `doc/datasheet.md` is the user guide to the IP. It gives every 
 
 ## Drawn cores
 
-The cores of `lna`, `balun`, `bias` and `outcouple` are drawn by one klayout.db script each in `layout/`, which places the kit's PCells, wires them and labels the ports. `make layout` writes `build/gds/CELL.gds`. Each core has a sign-off configuration of its own (`signoff/lna.toml`, `signoff/balun.toml`, `signoff/bias.toml`, `signoff/outcouple.toml`) with DRC, LVS, extraction and its rows on the block alone. All four passed with SIGNOFF PASS in `make signoff` on commit b37eafd (2026-12-24, 00:30 to 00:41 UTC), and the layout faults of `balun` and `outcouple` were caught by LVS.
+The cores of `lna`, `balun`, `bias` and `outcouple` are drawn by one klayout.db script each in `layout/`, which places the kit's PCells, wires them and labels the ports. `make layout` writes `build/gds/CELL.gds`. Each core has a sign-off configuration of its own (`signoff/lna.toml`, `signoff/balun.toml`, `signoff/bias.toml`, `signoff/outcouple.toml`) with DRC, LVS, extraction and its rows on the block alone. All four passed with SIGNOFF PASS in `make signoff` on a clean clone of commit 4de2b7f (2026-12-24, 02:47 to 02:59 UTC), and the layout faults of `balun` and `outcouple` were caught by LVS.
 
 | Core | Size | Row on the block alone | On the extraction, over the corners |
 |---|---|---|---|
@@ -158,14 +167,14 @@ The top `geobal` holds the blocks and three stages around them: `lna_input` (Lg,
 
 ## Running it
 
-You need ngspice 45, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages pinned in `requirements.txt` (KLayout's Python module among them), and `signoff`, the sign-off command installed on this machine. Only a run whose last line is SIGNOFF PASS is signed off. The whole circuit and the four drawn cores stand at SIGNOFF PASS, and the project's open items are listed in `signoff/pending`.
+You need ngspice 45, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 or later with its `venv` module, and `signoff`, the sign-off command installed on this machine. `make deps`, which `make test` and `make typical` call, creates a virtual environment in `build/venv` and installs the packages pinned in `requirements.txt` into it (KLayout's Python module among them), so a system Python that refuses installs (a Debian one, for example) is left alone. The environment also sees the interpreter's own packages, and a package already there at its pinned version is not fetched again. Every Python step of the Makefile, and the measurement commands that `signoff` starts as `python3`, run in that environment. Set `HOST_PYTHON` to build it from another interpreter. Only a run whose last line is SIGNOFF PASS is signed off. The whole circuit and the four drawn cores stand at SIGNOFF PASS, and the project's open items are listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make layout` | draws the four cores into `build/gds/` |
 | `make model` | compiles `model/geobal.va` with OpenVAF into `build/geobal.osdi` |
-| `make test` | installs the Python packages, compiles the model, runs the measurement tests, draws the cores, runs `signoff run` on each configuration in `signoff/`, writes the Touchstone files, and prints `signoff/pending` |
-| `make typical` | installs the Python packages, runs every bench of the whole circuit at the typical corner and prints the table of results |
+| `make test` | installs the Python packages into `build/venv`, compiles the model, runs the measurement tests, draws the cores, runs `signoff run` on each configuration in `signoff/` and writes its commit and times to `build/signoff/NAME.run`, writes the Touchstone files, and prints `signoff/pending` |
+| `make typical` | installs the Python packages into `build/venv`, runs every bench of the whole circuit at the typical corner and prints the table of results |
 | `make compare` | runs `sparam` and `noise` at every corner on the schematic and on the extraction, and writes `doc/extraction_table.rst` |
 | `make crossings` | runs the crossings configuration `crossings/crossings.toml` and writes `doc/crossings_table.rst` |
 | `make mismatch300` | runs `sparam` on 300 mismatch samples at slow_cold |
@@ -180,18 +189,18 @@ CI runs `.ci/run`, which calls `make test`. Every command below `make test` in t
 
 | Bench | Analysis | Figures |
 |---|---|---|
-| `sparam` | three-port S-parameters, 0.1 to 20 GHz, in high gain and then in low gain | `sds21_db s11_max_db s11_min_ghz imbalance_db phase_error_deg mu_min mu_low scs21_max_db`, the same with the prefix `lowgain_`, and `gain_step_db` |
-| `noise` | `.noise` on the differential output, 4.2 to 6.2 GHz, in both modes | `nf_db` and `lowgain_nf_db` at 5.2 GHz, source noise at 290 K |
+| `sparam` | three-port S-parameters, 0.1 to 20 GHz, in high gain and then in low gain | `sds21_db s11_max_db s11_min_ghz imbalance_db phase_error_deg mu_min mu_low scs21_max_db`, the same with the prefix `lowgain_`, `gain_step_db`, and `s11_min_shift_ghz` (low gain less high gain) |
+| `noise` | `.noise` on the differential output, 4.2 to 6.2 GHz, in both modes | `nf_db` and `lowgain_nf_db` at 5.2 GHz, source noise at 290 K, and `gain_db lowgain_gain_db gain_step_db`, the gain of each mode from the ratio of its output and input noise, which must step by at least 6 dB |
 | `tran` | -40 dBm tone at 5.2 GHz, 2 ns settling and 13 periods | `gain_db` |
 | `supply` | transient from power-up, `iref` drawn from the supply | `idd_ma` |
 | `bias` | transient from power-up, then the supply 0.1 V lower | `dlna_pct dvb_mv dvbal_mv vds_balun_v`, and the levels and branch currents |
-| `step` | transient with no tone, `lowgain` up at 50 ns and down at 400 ns with 1 ns edges through 1 kohm | `settle_up_ns settle_down_ns settle_ns` (LNA current within 2 %), `ilna_high_ma ilna_low_ma mid_min_v` |
+| `step` | transient with no tone, `lowgain` up at 50 ns and down at 400 ns with 1 ns edges through 1 kohm | `settle_up_ns settle_down_ns settle_ns` (the later of M1's current in `Ls` and the load current in `Ld` within 2 %), `lna_settle_ns load_settle_ns`, `ilna_high_ma ilna_low_ma ilna_dip_pct` (M1), `iload_high_ma iload_low_ma` (`Ld`), `mid_min_v` |
 | `standby` | transient with no tone, `iref` stopped at 1 us and back at 51 us with 10 ns edges, in both gain modes | `standby_ua idd_1us_ua idd_5us_ua idd_20us_ua wake_us` and the settled branch currents, the same with the prefix `lowgain_`, and `standby_worst_ua wake_worst_us` |
 | `balun` | the balun alone at 5.2 GHz, `vbin` driven through the LNA's output network (`signoff/balun.toml`) | `phase_error_deg imbalance_db` |
 | `levels` | the bias block alone from power-up (`signoff/bias.toml`) | `idd_ma vb_v vbal_v` |
 | `outcouple` | the output coupling alone, each plate driven at 5.2 GHz with both outputs on AC ground, and 0.1 V on each output (`signoff/outcouple.toml`) | `cs_p_ff cs_m_ff rbleed_p_ohm rbleed_m_ohm` |
-| `model_gain` | command: the LNA into the balun, the LNA's drain admittance, the balun driven through it, the model at small signal, and the whole circuit's S-parameters, each in both modes | the model's `sds21_db imbalance_db phase_error_deg`, its parameters `model_*`, `block_sum_error_db`, and the same with the prefix `lowgain_` |
-| `model` | command: the same, the harmonic deck (high gain: -40 to -28 dBm in 3 dB steps; low gain: -28 to -16 dBm for the fit, then -10 to 0 dBm for the 1 dB limit) and its fits, and the model with two tones at 5.18 and 5.22 GHz in both modes | `iip3_dbm`, `gain_error_db`, `harmonic_iip3_dbm`, `cubic_spread_db`, `lna_iip3_dbm` (the LNA alone, from `vbin`), the fit's figures, and `lowgain_iip3_dbm lowgain_gain_error_db lowgain_compression_db lowgain_limit_dbm lowgain_lna_iip3_dbm` |
+| `model_gain` | command: the LNA into the balun, the LNA's drain admittance, the balun driven through it, the model at small signal, and the whole circuit's S-parameters, each in both modes | the model's `sds21_db imbalance_db phase_error_deg`, its parameters `model_*`, `block_sum_error_db`, the same with the prefix `lowgain_`, and `band_error_db` (the worse of `high_band_error_db` and `lowgain_band_error_db`) with `band_worst_ghz` |
+| `model` | command: the same, the harmonic deck (high gain: -40 to -28 dBm in 3 dB steps for the fit, then on to -10 dBm for the 1 dB point; low gain: -28 to -16 dBm for the fit, then -10 to 0 dBm for the 1 dB point) and its fits, and the model with two tones at 5.18 and 5.22 GHz in both modes | `iip3_dbm`, `gain_error_db`, `band_error_db`, `harmonic_iip3_dbm`, `cubic_spread_db`, `harmonic_limit_dbm`, `vbin_iip3_dbm` (from `vbin`, the source of MB2, so it holds MB2's own input nonlinearity beside the LNA's), the fit's figures, and `lowgain_iip3_dbm lowgain_gain_error_db lowgain_compression_db lowgain_limit_dbm lowgain_vbin_iip3_dbm` |
 
 The rppd bias resistors do contribute noise in `.noise`, as a run at typ that printed the contribution of each device showed. The benches write raw data into their run folder, and the scripts in `measure/` turn it into figures. Every gain is referred to the EMF of the 50 ohm source. The mixed-mode figures reorder the ports to `outp`, `outm`, `rfin` before the conversion, because scikit-rf pairs the first two ports. The phase error is the angle of -S21/S31, wrapped into (-180, 180]. `s11_min_ghz` is the frequency of the least S11 from 4 to 7 GHz, and `mu_low` is mu at 0.1 GHz. The cubic term is fitted to the complex gain against the square of the source amplitude, so its quadrature part counts in IIP3 as well as the part that compression shows.
 

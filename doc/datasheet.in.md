@@ -29,14 +29,14 @@ The bias network has no self-biased loop, so it needs no start-up circuit. The s
 | Mode | `lowgain` | What changes |
 |---|---|---|
 | high gain | low | nothing: every row of the specification is judged in this mode |
-| low gain | high | the LNA sends three quarters of its signal current into `vdd`, so the gain falls by about 12 dB while the input match, the current and the balun stay as they are |
+| low gain | high | the LNA sends three quarters of its signal current into `vdd`, so the gain falls by about 12 dB while the current and the balun stay as they are, and the input match moves up by about 0.16 GHz |
 | standby | either | `iref` stopped: every bias current falls away and only leakage remains after some tens of microseconds |
 
-Drive `lowgain` from a 1.2 V CMOS output of the radio's gain control, referred to `vdd` and `vss`. It drives the gates of two small inverters and draws no static current. The testbenches drive it through 1 kohm with 1 ns edges. After an edge, the LNA current settles within 2 percent in the time of the row `step_settle`, and the step up is the slower edge. There is no clock or register inside the IP.
+Drive `lowgain` from a 1.2 V CMOS output of the radio's gain control, referred to `vdd` and `vss`. It drives the gates of two small inverters and draws no static current. The testbenches drive it through 1 kohm with 1 ns edges. After an edge, M1's current and the share of it that reaches the load `Ld` both settle within 2 percent in the time of the row `step_settle`, and the step up is the slower edge. While the cascode lines cross, M1's current dips by about 10 percent and its drain `mid` falls, which the row `step_headroom` holds at 0.15 V or more. There is no clock or register inside the IP.
 
-Use low gain when the input is stronger than high gain can carry. High gain compresses near -22 dBm, where the balun devices cut off. In low gain, a tone of -16 dBm keeps its gain within 1 dB of the small-signal gain at every corner (row `compression_lowgain`), and the gain has fallen by 1 dB at an input of {{lowgain_limit}}, from the harmonic testbench on the transistors of {{run}}. That level is the limit of the mode. A stronger signal needs attenuation ahead of the LNA, which Geobal does not hold. The noise figure rises in low gain, because the noise of the balun is referred to the input through 12 dB less gain.
+Use low gain when the input is stronger than high gain can carry. In high gain the gain rises slightly up to about -20 dBm and has fallen by 1 dB at an input of {{highgain_limit}}, from the harmonic testbench on the transistors of {{run}}. In low gain, a tone of -16 dBm keeps its gain within 1 dB of the small-signal gain at every corner (row `compression_lowgain`), and the gain has fallen by 1 dB at an input of {{lowgain_limit}}, from the harmonic testbench on the transistors of {{run}}. That level is the limit of the mode. A stronger signal needs attenuation ahead of the LNA, which Geobal does not hold. The noise figure rises in low gain, because the noise of the balun is referred to the input through 12 dB less gain.
 
-The low-gain rows are the project's own: `gain_step`, `step_settle` and the rows whose names end in `_lowgain` in the table below. The balance rows hold in both modes on the same mismatch samples. The Verilog-A model has a second set of parameters for low gain, filled from the block testbenches run with `lowgain` high, and it changes set smoothly as the voltage on `lowgain` passes half the supply.
+The low-gain rows are the project's own: `gain_step`, `step_settle`, `step_headroom` and the rows whose names end in `_lowgain` in the table below. The least S11 lies about 0.16 GHz higher in low gain than in high gain, because the input sees the changed cascode load through the gate-drain capacitance of M1, and the worst in-band S11 of each mode is in the table of figures at each corner. The Verilog-A model has a second set of parameters for low gain, filled from the block testbenches run with `lowgain` high, and it changes set smoothly as the voltage on `lowgain` passes half the supply.
 
 ## Standby
 
@@ -48,7 +48,7 @@ Allow for the tail if your system budgets the standby current over short idle pe
 
 ## Operating conditions
 
-The figures hold over the process corners of the kit, a supply from 1.08 to 1.32 V and a temperature from -40 to 85 C. The sign-off judges every row at the four corners below. The slow corners take the low supply and the fast corner the high one. The other crossings of process, supply, temperature and passives were run once outside the sign-off and are recorded in the project's document Crossings, where every row is met.
+The figures hold over the process corners of the kit, a supply from 1.08 to 1.32 V and a temperature from -40 to 85 C. The sign-off judges every row at the four corners below. The slow corners take the low supply and the fast corner the high one. The other crossings of process, supply, temperature and passives were run once outside the sign-off and are recorded in the project's document Crossings, where every row is met. That record was made before the cascode was split for the gain step, so it describes the earlier circuit, and it has not been run again on this one.
 
 {{corners}}
 
@@ -62,7 +62,7 @@ Load `outp` and `outm` with 50 ohm each to ground, as the input of the mixer doe
 
 Every gain is referred to the EMF of the 50 ohm source, so Sds21 is the transducer gain from the available input power to the power in the two loads. Sds21 is (S21 - S31)/sqrt(2) and Scs21 is (S21 + S31)/sqrt(2), with port 1 `rfin`, port 2 `outp` and port 3 `outm`. The imbalance is 20 log abs(S21/S31) and the phase error is the angle of -S21/S31, both signed. Mu is taken on the two-port of `rfin` and the differential output, with the common mode terminated.
 
-In high gain, keep the input below about -22 dBm, where the balun devices cut off. The harmonic testbench drives -40 to -28 dBm in high gain and -28 to 0 dBm in low gain.
+In high gain, keep the input below the 1 dB point given under Gain modes. The harmonic testbench drives -40 to -10 dBm in high gain and -28 to 0 dBm in low gain, and fits the cubic term on the five lowest levels of each mode.
 
 ## Specification
 
@@ -102,7 +102,7 @@ Sds21 and S11 from 4.2 to 6.2 GHz in high gain (solid) and low gain (dashed), at
 
 ![Gain step transient](datasheet_step.png)
 
-The drive of `lowgain`, the LNA current read from the drop on `Ld`, and the node `mid` between M1 and the cascode, as `lowgain` steps up at 50 ns and down at 400 ns, at every corner. Bench `step` of {{run}}.
+The drive of `lowgain`, M1's current read in the loss resistor of `Ls` (solid) and the load current read in that of `Ld` (dashed), and the node `mid` between M1 and the cascode, as `lowgain` steps up at 50 ns and down at 400 ns, at every corner. Bench `step` of {{run}}.
 
 ![Standby tail and wake-up](datasheet_standby.png)
 
@@ -142,7 +142,8 @@ Touchstone files of the three-port (ports 1 `rfin`, 2 `outp`, 3 `outm`, 50 ohm, 
 - The wiring from the cores to the inductors is an estimated 20 fF load on each net.
 - The testbenches join the ports directly to the 50 ohm source and loads, so no pad, bond wire or board trace is included.
 - The reference current is an ideal source in every testbench, so its noise and its output resistance are not included.
-- The agreement row of the model cannot show a fault in the circuit, because the LNA and balun gains are measured in place and their product is Sds21 for any circuit. The model's own Sds21 row holds it to the gain limit instead.
+- Some rows hold by construction and add no check of their own. `model_agreement`, `model_agreement_lowgain` and `block_sum` compare the model with the transistors at 5.2 GHz, where the LNA and balun gains are measured in place, so their product is Sds21 for any circuit. The model's own Sds21 row `model_sds21` holds it to the gain limit, and `model_band_agreement` compares it with the transistors at 5.15, 5.25 and 5.35 GHz, where nothing was fitted. `imbalance_lowgain` and `phase_error_lowgain` equal the high-gain rows on every sample, because the split of `outp` against `outm` is a ratio of two transfers from the one node `vbin`, which the mode does not change. `mu_lowgain` equals `mu`, because both are least at 0.1 GHz, where mu is 1/abs(S22) of the output network.
+- The records of the crossings, of the schematic against the extraction, of the 300 mismatch samples and of the two-tone runs on the transistors were made before the cascode was split, so they describe the earlier circuit.
 - The Verilog-A model holds no noise. The noise figure comes from `.noise` on the transistors alone.
 - The input intercept of the specification is judged on the model with two tones. On the transistors it is fitted from a single-tone testbench, as a stretch row of the project. A two-tone run on the transistors takes about an hour, so it is not part of the sign-off. It was run once at typ and fast_cold at -40 dBm per tone (the project's document Two-tone intercept on the transistors), where the model's IIP3 lies 0.24 dB and 0.06 dB above it.
 - Mismatch is simulated at slow_cold only. The sigma of 40 samples carries about 11 percent of error, and a run of 300 samples is recorded in the project's document Balance over 300 mismatch samples.
