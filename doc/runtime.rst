@@ -182,3 +182,6 @@ The high-gain pass of the harmonic deck runs eleven levels instead of five, whic
    * - ``make signoff`` on a clean clone of commit 4de2b7f, all five configurations (``signoff/geobal.toml`` 11 min 46 s)
      - 12 min 20 s
      -
+   * - ``.ci/run`` on a fresh clone with an empty HOME, with the gain-step repairs (commit 15d3607, ``signoff/geobal.toml`` 12 min 14 s)
+     - 14 min 50 s
+     -
