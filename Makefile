@@ -8,9 +8,9 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise tran supply bias step standby model_gain model
-DRAWN := lna balun bias outcouple
+DRAWN := lna balun bias outcouple decap
 
-.PHONY: all typical plots test deps model pytest layout signoff pending crossings mismatch300 compare twotone layout-png datasheet touchstone clean
+.PHONY: all typical plots test deps model pytest layout signoff pending crossings mismatch300 compare twotone package layout-png datasheet touchstone clean
 
 all: typical
 
@@ -99,6 +99,23 @@ twotone: layout
 	  signoff sim twotone/twotone.toml twotone --corner $$0 --at tone=$$1 --out build/twotone/$$0.$$1 >> $$log 2>&1 \
 	    || { cat $$log; exit 1; }'
 	$(PYTHON) scripts/twotone_table.py build/signoff/geobal/spec/values.csv doc/twotone_table.rst build/twotone/*.log
+
+# the package with its bondwires 30 percent shorter and longer, with 5 ohm of substrate, and the kick,
+# at fast_cold and slow_hot, outside CI
+# Each log ends with the exit status of its run, since a case that misses a row is still recorded.
+PACKAGE_CORNERS := --corner fast_cold,slow_hot --samples 0 -j 2
+package: deps layout
+	@rm -rf build/package; mkdir -p build/package
+	@echo "== package, nominal"; signoff sim signoff/geobal.toml package $(PACKAGE_CORNERS) \
+	  --out build/package/nominal > build/package/nominal.log 2>&1; echo "exit $$?" >> build/package/nominal.log
+	@echo "== package, wires"; signoff sim signoff/geobal.toml package $(PACKAGE_CORNERS) --at lwire=0.7n,1.3n \
+	  --out build/package/wires > build/package/wires.log 2>&1; echo "exit $$?" >> build/package/wires.log
+	@echo "== package, substrate"; signoff sim signoff/geobal.toml package $(PACKAGE_CORNERS) --at rsubstrate=5 \
+	  --out build/package/substrate > build/package/substrate.log 2>&1; echo "exit $$?" >> build/package/substrate.log
+	@echo "== kick"; signoff sim package/package.toml kick $(PACKAGE_CORNERS) \
+	  --out build/package/kick > build/package/kick.log 2>&1; echo "exit $$?" >> build/package/kick.log
+	$(PYTHON) scripts/package_table.py doc/package_table.rst build/package/nominal.log build/package/wires.log \
+	  build/package/substrate.log build/package/kick.log
 
 # pictures of the drawn cores
 layout-png: layout

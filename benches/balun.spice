@@ -11,6 +11,7 @@ iref vdd iref dc 50u
 xbias iref vb vbal vdd 0 bias
 
 * lna output as a Norton source
+* The LNA domain shares the one supply and ground of the bench, as at the die's pins.
 * The defaults were taken at typ from an ac run of lna_input and lna, driven from 50 ohm with the
 * drain on an ideal supply, and the model bench sets them at each corner from the same run
 * (lna_output.spice). The current is the short-circuit drain current per volt of source EMF, and R

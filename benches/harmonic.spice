@@ -27,7 +27,8 @@ rlowgain lgdrive lowgain 1k
 * cascode fingers). An option card in the netlist holds across reset, unlike the option command.
 .options chgtol=1e-12
 
-xdut rfin outp outm iref lowgain vdd 0 geobal
+* one source feeds both supply pins, and both grounds lie on the bench ground
+xdut rfin outp outm iref lowgain vdd 0 vdd 0 geobal
 
 .control
 save emf outp outm xdut.vbin

@@ -19,6 +19,7 @@ rlowgain lgdrive lowgain 1k
 rsrc rfin 0 50
 
 * lna with its input network, its drain on a 1 V probe at the supply
+* The LNA domain shares the one supply and ground of the bench, as at the die's pins.
 xinput rfin gate src 0 lna_input
 xdut gate src drain vb lowgain vdd 0 lna
 vprobe drain 0 dc {vdd} ac 1

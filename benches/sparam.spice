@@ -18,7 +18,8 @@ vp3 outm 0 dc 0 ac 0 portnum 3 z0 50
 vlowgain lgdrive 0 dc 0
 rlowgain lgdrive lowgain 1k
 
-xdut rfin outp outm iref lowgain vdd 0 geobal
+* one source feeds both supply pins, and both grounds lie on the bench ground
+xdut rfin outp outm iref lowgain vdd 0 vdd 0 geobal
 
 .control
 * high gain

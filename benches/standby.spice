@@ -21,7 +21,8 @@ rloadm outm 0 50
 vlowgain lgdrive 0 dc 0
 rlowgain lgdrive lowgain 1k
 
-xdut rfin outp outm iref lowgain vdd 0 geobal
+* one source feeds both supply pins, and both grounds lie on the bench ground
+xdut rfin outp outm iref lowgain vdd 0 vdd 0 geobal
 
 * Raise the charge tolerance from 1e-14 to 1e-12, as the step bench does, to avoid the step collapse
 * that the off cascode fingers cause (the note on the stalled gain-step transient).

@@ -20,7 +20,8 @@ rloadm outm 0 50
 vlowgain lgdrive 0 pwl(0 0 50n 0 51n {vdd} 400n {vdd} 401n 0)
 rlowgain lgdrive lowgain 1k
 
-xdut rfin outp outm iref lowgain vdd 0 geobal
+* one source feeds both supply pins, and both grounds lie on the bench ground
+xdut rfin outp outm iref lowgain vdd 0 vdd 0 geobal
 
 * Raise the charge tolerance from 1e-14 to 1e-12, so the step stays at its 100 ps limit.
 * With the default, internal model nodes (the NQS nodes of the off cascode group most of all)

@@ -19,7 +19,8 @@ rloadm outm 0 50
 vlowgain lgdrive 0 dc 0
 rlowgain lgdrive lowgain 1k
 
-xdut rfin outp outm iref lowgain vdd 0 geobal
+* one source feeds both supply pins, and both grounds lie on the bench ground
+xdut rfin outp outm iref lowgain vdd 0 vdd 0 geobal
 
 .control
 save vdd#branch

@@ -31,7 +31,8 @@ rlowgain lgdrive lowgain 1k
 * far below 1 ps (the note on the time step held down by the off cascode fingers).
 .options chgtol=1e-12
 
-xdut rfin outp outm iref lowgain vdd 0 geobal
+* one source feeds both supply pins, and both grounds lie on the bench ground
+xdut rfin outp outm iref lowgain vdd 0 vdd 0 geobal
 
 .tran 1p {settle+window} {settle}
 

@@ -4,6 +4,7 @@
 .include balun.spice
 .include bias.spice
 .include outcouple.spice
+.include decap.spice
 
 * lna input network
 .subckt lna_input rfin gate src vss
@@ -31,12 +32,20 @@ xwdm dm vss cparasitic c=20f
 .ends balun_load
 
 * The wire loads above model the runs from the drawn cores to the inductors, which lie outside them.
-.subckt geobal rfin outp outm iref lowgain vdd vss
-xinput rfin gate src vss lna_input
-xlna gate src drain vb lowgain vdd vss lna
-xload drain vdd vss lna_load
+* The LNA domain (vddlna, vsslna) carries M1's input loop, Ld and the current that M2D dumps, so that
+* none of them shares a bondwire with the balun's output currents. The grounds meet on the board.
+.subckt geobal rfin outp outm iref lowgain vdd vss vddlna vsslna
+
+* lna domain
+xinput rfin gate src vsslna lna_input
+xlna gate src drain vb lowgain vddlna vsslna lna
+xload drain vddlna vsslna lna_load
+xdecaplna vddlna vsslna decap
+
+* balun domain
 xbalun drain vbin dp dm vbal vss balun
 xbalunload vbin dp dm vdd vss balun_load
 xcouple dp dm outp outm vss outcouple
 xbias iref vb vbal vdd vss bias
+xdecap vdd vss decap
 .ends geobal

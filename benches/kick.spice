@@ -1,0 +1,68 @@
+Geobal in its package, powered up and then kicked by a 1 mV, 20 ps pulse
+.include ../cells/geobal.spice
+
+* package
+* The same package as the package deck: one bondwire a pin, two in parallel for a ground pin, and
+* the substrate between the two grounds.
+.param lwire=1n rwire=0.1 rsubstrate=20
+.subckt bondwire board die l=1n r=0.1
+lwire board inner {l}
+rwire inner die {r}
+.ends bondwire
+
+* supply and reference on the board, ramped up together in 200 ns
+* The transient starts from power-up, because from the operating point its first step fails to
+* converge with every ground pin on a bondwire (the note on the package kick).
+vdd vddboard 0 pwl(0 0 200n {vdd})
+iref vddboard irefboard pwl(0 0 200n 50u)
+* Give the reference source an output resistance, because an ideal current source in series with
+* a bondwire leaves the voltage of the node between them undefined, and a transient stops at its
+* first step. 1 Mohm changes the reference by about 1 percent.
+rirefsource vddboard irefboard 1meg
+
+* kick behind the 50 ohm source, and the loads, on the board
+vkick emf 0 dc 0 pulse(0 1m 600n 5p 5p 15p 1)
+rsrc emf rfinboard 50
+rloadp outpboard 0 50
+rloadm outmboard 0 50
+
+* gain control from the radio, low for high gain, at the level of the board supply in low gain
+elowgain lgdrive 0 vddboard 0 0
+rlowgain lgdrive lowgainboard 1k
+
+* bondwires
+xwrfin rfinboard rfin bondwire l={lwire} r={rwire}
+xwoutp outpboard outp bondwire l={lwire} r={rwire}
+xwoutm outmboard outm bondwire l={lwire} r={rwire}
+xwiref irefboard iref bondwire l={lwire} r={rwire}
+xwlowgain lowgainboard lowgain bondwire l={lwire} r={rwire}
+xwvdd vddboard vdd bondwire l={lwire} r={rwire}
+xwvddlna vddboard vddlna bondwire l={lwire} r={rwire}
+xwvss 0 vss bondwire l={lwire/2} r={rwire/2}
+xwvsslna 0 vsslna bondwire l={lwire/2} r={rwire/2}
+rsubstrate vsslna vss {rsubstrate}
+
+* integrate with the trapezoidal rule
+* Gear's method damps a ringing numerically, which would hide a slow growth. The charge tolerance
+* is relaxed as in the tone benches, for the off cascode fingers.
+.options chgtol=1e-12 method=trap
+
+xdut rfin outp outm iref lowgain vdd vss vddlna vsslna geobal
+
+.control
+save emf lgdrive outpboard outmboard
+* high gain
+* Settle for 400 ns after the ramp, kick at 600 ns and keep 10 ns before the kick and 40 ns after.
+* The step is held to 2.5 ps throughout, because the truncation error alone lets it grow to 0.5 ns
+* over a ringing of a millivolt.
+tran 2.5p 640n 590n 2.5p
+linearize emf lgdrive outpboard outmboard
+wrdata kick.dat v(emf) v(lgdrive) v(outpboard) v(outmboard)
+
+* low gain, lowgain at the supply
+alter elowgain gain = 1
+tran 2.5p 640n 590n 2.5p
+linearize emf lgdrive outpboard outmboard
+wrdata kick_lowgain.dat v(emf) v(lgdrive) v(outpboard) v(outmboard)
+.endc
+.end

@@ -1,0 +1,127 @@
+# Package table
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import package_table  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+LOGS = [CASES / name for name in ("package_nominal.log", "package_edges.log", "package_kick.log")]
+
+
+def build(tmp_path, logs=LOGS):
+    output = tmp_path / "table.rst"
+    package_table.main([str(output)] + [str(path) for path in logs])
+    return output.read_text().splitlines()
+
+
+def rows(lines, last_header):
+    """Cells of each body row of the list table that ends its header with last_header."""
+    body, current = [], None
+    for line in lines[lines.index(last_header) + 1:]:
+        if line.startswith("   * - "):
+            current = [line[7:]]
+            body.append(current)
+        elif line.startswith("     - ") and current is not None:
+            current.append(line[7:])
+        else:
+            break
+    return body
+
+
+def package_rows(lines):
+    return rows(lines, "     - S11, worst in band (dB)")
+
+
+def kick_rows(lines):
+    return rows(lines, "     - Ringing (GHz)")
+
+
+# Known answers: each line in its row, in the order of the cases
+def test_each_package_run_lands_in_its_row(tmp_path):
+    body = package_rows(build(tmp_path))
+    assert len(body) == 16
+    assert body[0] == ["nominal: 1 nH wires, 20 ohm substrate", "fast_cold", "high",
+                       "0.9100", "0.10", "1.0600", "0.20", "11.00", "-8.00"]
+    assert body[1] == ["nominal: 1 nH wires, 20 ohm substrate", "fast_cold", "low",
+                       "0.9110", "1.10", "1.0610", "1.20", "12.00", "-9.00"]
+    assert body[3][:4] == ["nominal: 1 nH wires, 20 ohm substrate", "slow_hot", "low", "0.9210"]
+    assert body[4][:4] == ["wires 30 % shorter", "fast_cold", "high", "0.9300"]
+    assert body[6][:4] == ["wires 30 % shorter", "slow_hot", "high", "0.9500"]
+    assert body[8][:4] == ["wires 30 % longer", "fast_cold", "high", "0.9400"]
+    assert body[15] == ["5 ohm substrate", "slow_hot", "low", "0.9810", "1.10", "1.1310", "1.20", "19.00", "-16.00"]
+
+
+def test_each_kick_run_lands_in_its_row(tmp_path):
+    body = kick_rows(build(tmp_path))
+    assert body == [
+        ["fast_cold", "high", "2", "0.02", "41.0", "5.40"],
+        ["fast_cold", "low", "3", "0.03", "31.0", "13.60"],
+        ["slow_hot", "high", "3", "0.03", "42.0", "5.50"],
+        ["slow_hot", "low", "4", "0.04", "32.0", "13.70"],
+    ]
+
+
+def test_log_order_does_not_matter(tmp_path):
+    assert build(tmp_path, LOGS[::-1])[3:] == build(tmp_path)[3:]
+
+
+def test_header_names_the_generator_and_the_runs(tmp_path):
+    lines = build(tmp_path)
+    assert lines[0] == ".."
+    assert "scripts/package_table.py" in lines[1]
+    assert all(str(path) in lines[2] for path in LOGS)
+
+
+# Missing runs and figures
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(SystemExit, match="no log"):
+        build(tmp_path, LOGS[:2] + [tmp_path / "absent.log"])
+
+
+@pytest.mark.parametrize("dropped, message", [
+    (0, "no package run at fast_cold"),
+    (1, "no package run at fast_cold lwire=0.7n"),
+    (2, "no kick run at fast_cold"),
+])
+def test_missing_log_of_a_part_fails(tmp_path, dropped, message):
+    with pytest.raises(SystemExit, match=message):
+        build(tmp_path, LOGS[:dropped] + LOGS[dropped + 1:])
+
+
+def edited(tmp_path, index, old, new):
+    text = LOGS[index].read_text()
+    assert old in text
+    path = tmp_path / LOGS[index].name
+    path.write_text(text.replace(old, new, 1))
+    logs = list(LOGS)
+    logs[index] = path
+    return logs
+
+
+def test_missing_corner_fails(tmp_path):
+    logs = edited(tmp_path, 2, "kick slow_hot:", "kick slow_cold:")
+    with pytest.raises(SystemExit, match="no kick run at slow_hot"):
+        build(tmp_path, logs)
+
+
+def test_missing_figure_fails(tmp_path):
+    logs = edited(tmp_path, 1, "lowgain_mu_min", "lowgain_mu_least")
+    with pytest.raises(SystemExit, match="no lowgain_mu_min"):
+        build(tmp_path, logs)
+
+
+@pytest.mark.parametrize("old, new", [("decay_db=41", "decay_db=nan?"), ("decay_db=41", "decay_db=nan"),
+                                    ("decay_db=41, ", "decay_db 41, ")])
+def test_garbled_figure_fails(tmp_path, old, new):
+    logs = edited(tmp_path, 2, old, new)
+    with pytest.raises(SystemExit, match="unreadable figure|no figures"):
+        build(tmp_path, logs)
+
+
+def test_same_run_twice_fails(tmp_path):
+    with pytest.raises(SystemExit, match="two logs hold"):
+        build(tmp_path, LOGS + [LOGS[2]])
