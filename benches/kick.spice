@@ -42,6 +42,13 @@ xwvss 0 vss bondwire l={lwire/2} r={rwire/2}
 xwvsslna 0 vsslna bondwire l={lwire/2} r={rwire/2}
 rsubstrate vsslna vss {rsubstrate}
 
+* hold the step to 5 ps from the kick on
+* Left to the truncation error the step grows to 0.5 ns over a ringing of a millivolt. Each edge
+* and each end of the flat parts of this pulse, which drives nothing but its own resistor, is a
+* break point, so from 599 ns on the step is at most 5 ps, while the circuit settles in large steps.
+vpace pace 0 pulse(0 1 599n 5p 5p 5p 20p)
+rpace pace 0 1k
+
 * integrate with the trapezoidal rule
 * Gear's method damps a ringing numerically, which would hide a slow growth. The charge tolerance
 * is relaxed as in the tone benches, for the off cascode fingers.
@@ -53,15 +60,13 @@ xdut rfin outp outm iref lowgain vdd vss vddlna vsslna geobal
 save emf lgdrive outpboard outmboard
 * high gain
 * Settle for 400 ns after the ramp, kick at 600 ns and keep 10 ns before the kick and 40 ns after.
-* The step is held to 2.5 ps throughout, because the truncation error alone lets it grow to 0.5 ns
-* over a ringing of a millivolt.
-tran 2.5p 640n 590n 2.5p
+tran 2.5p 640n 590n 1n
 linearize emf lgdrive outpboard outmboard
 wrdata kick.dat v(emf) v(lgdrive) v(outpboard) v(outmboard)
 
 * low gain, lowgain at the supply
 alter elowgain gain = 1
-tran 2.5p 640n 590n 2.5p
+tran 2.5p 640n 590n 1n
 linearize emf lgdrive outpboard outmboard
 wrdata kick_lowgain.dat v(emf) v(lgdrive) v(outpboard) v(outmboard)
 .endc

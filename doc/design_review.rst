@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by hand calculation against the specification, and again by a second reading of the plan (SR1). The first whole circuit and the plan for its layout and model were then reviewed against run results, the sign-off tool's documentation and the kit's DRC deck (DR14 to DR21), and the model fault once more when it was built (DR22). The plan for the gain modes and the drawn output coupling was reviewed against the specification, the signed-off circuit files and the kit's corner libraries (DR23 to DR27). The landed low-gain mode was then read again against its run results, which gave DR35 to DR42. Each entry names the run that covers it by the commit it ran on and its time. The figures of the sign-off were refreshed from the sign-off run of commit 4de2b7f (2026-12-24, 02:47 to 02:59 UTC). Runs outside the sign-off that were not kept are named by the commit that recorded their figures, and their figures describe the circuit of that commit. The table keeps each finding with its failing case, its severity, what was done about it, and the run or test that shows it. Where the covering run belongs to a part that is not built yet, the entry says so, and the part stands in ``signoff/pending``.
+The plan was reviewed before any circuit was drawn, by hand calculation against the specification, and again by a second reading of the plan (SR1). The first whole circuit and the plan for its layout and model were then reviewed against run results, the sign-off tool's documentation and the kit's DRC deck (DR14 to DR21), and the model fault once more when it was built (DR22). The plan for the gain modes and the drawn output coupling was reviewed against the specification, the signed-off circuit files and the kit's corner libraries (DR23 to DR27), and the plan for the package and the input pad against the runs of the package (DR28 to DR34). The landed low-gain mode was then read again against its run results, which gave DR35 to DR42. Each entry names the run that covers it by the commit it ran on and its time. The figures of the sign-off were refreshed from the sign-off run of commit 4de2b7f (2026-12-24, 02:47 to 02:59 UTC). The sign-off run of commit c896964 (2026-12-24, 04:34 to 04:49 UTC), after the supplies were split, gave the same figures to their printed digits, except the balance over the 40 samples, whose draws moved with the devices of the two ``decap`` cells (imbalance -0.10 to 0.36 dB, phase error 0.02 to 0.58 deg). Runs outside the sign-off that were not kept are named by the commit that recorded their figures, and their figures describe the circuit of that commit. The table keeps each finding with its failing case, its severity, what was done about it, and the run or test that shows it. Where the covering run belongs to a part that is not built yet, the entry says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -152,6 +152,41 @@ The plan was reviewed before any circuit was drawn, by hand calculation against 
      - moderate
      - The probes, the cell lists and the model's stage list moved in the change that drew ``outcouple``. The bench now reads ``Lbp`` and ``Lbm`` in the stage ``balun_load`` of the top level, and the block benches of ``lna`` and ``balun`` instantiate ``outcouple`` beside it.
      - The four ``bias_margin`` rows at every corner in the sign-off run of commit b37eafd (2026-12-24, 00:30 to 00:41 UTC), with the same figures as before within 0.04 percentage points and 0.03 mV. ``model_gain`` and ``model`` at every corner in the same run.
+   * - DR28
+     - signoff's Magic flow does not extract the kit's ESD diodes, so a correct input pad would fail LVS, its extraction would hold only the pad metal, and a swapped-diode fault would change nothing that is simulated.
+     - serious
+     - The pad cell is to sign off on the project's own extracted netlist, with both diodes identified by the kit's KLayout LVS deck.
+     - Belongs to the input pad, which is not built yet (``input-pad`` in ``signoff/pending``).
+   * - DR29
+     - One row on abs(Z) of ``decap`` at 0.9 GHz, within 6 to 12 ohm, sits on its own edge, because 8 ohm is close to the reactance of 20 pF there. A correct cell can fail it at fast_cold and a shorted resistor can pass it.
+     - serious
+     - Two rows on the block alone at 0.9 GHz: ``decap_resistance`` (Re(Z), 6 to 12 ohm) and ``decap_capacitance`` (-1/(omega Im Z), 16 to 24 pF).
+     - ``signoff/decap.toml`` at every corner in the sign-off run of commit c896964 (2026-12-24, 04:33:58 to 04:34:07 UTC): 7.61 to 8.64 ohm and 18.05 to 22.00 pF. Scratch copies of the committed cell, each drawn and written together and run through ``signoff run signoff/decap.toml``: the resistor strapped reads 0.018 ohm at every corner and fails, and one plate left out reads 12.07 to 14.73 pF and fails.
+   * - DR30
+     - The pad diodes protect the pad, not M1, whose gate sits behind ``Cin`` and would see most of a fast edge.
+     - serious
+     - A secondary clamp at M1's gate, and an ``esd`` row on M1's peak gate-to-source voltage.
+     - Belongs to the input pad, which is not built yet (``input-pad`` in ``signoff/pending``).
+   * - DR31
+     - The signal current through ``Cc`` returns through both ground wires, and the substrate joins the two grounds on the die, while the package was to be run with nominal wires only.
+     - moderate
+     - The ``package`` deck takes the bondwire inductance as the parameter ``lwire`` and holds ``rsubstrate`` (20 ohm) between ``vsslna`` and ``vss``. ``make package`` repeats it with every wire 30 percent shorter and longer and with 5 ohm of substrate.
+     - ``package`` at every corner with 20 ohm in the sign-off run of commit c896964 (2026-12-24, 04:34 to 04:49 UTC): largest reflection 0.9914 to 0.9928 and least mu 1.0579 to 1.0716. ``make package`` on a clean clone of the same commit (@@PACKAGE_RUN@@) at fast_cold and slow_hot: the same two figures to four digits with 0.7 nH and 1.3 nH wires and with 5 ohm, in both modes (``doc/package_table.rst``).
+   * - DR32
+     - The catch of an undamped decoupling had been measured with both damping resistors shorted, and a fault in one instance alone had never been run.
+     - minor
+     - The fault ``tests/faults/decap_short.patch`` straps the resistor of the one ``decap`` cell in its layout script and writes it shorted in its schematic, so both domains lose their damping.
+     - The fault caught by ``package_reflection`` at every corner in the sign-off run of commit c896964 (2026-12-24, 04:34 to 04:49 UTC). A scratch copy with the patch (``signoff sim signoff/geobal.toml package``, 2026-12-24 near 04:10 UTC) read 1.038 to 1.052 near 1.03 GHz.
+   * - DR33
+     - With a separate bench source for each supply pin, the supply current row would read only part of the current, the standby row would miss the tail of M1's mirror, and the bias bench's supply step would not move the LNA branch.
+     - minor
+     - One source feeds ``vdd`` and ``vddlna``, and both grounds lie on the bench ground, in every die-level bench and in the model's block benches.
+     - ``idd``, ``standby_current`` and the four ``bias_margin`` rows at every corner in the sign-off run of commit c896964 (2026-12-24, 04:34 to 04:49 UTC), equal to the run before the split to their printed digits (6.01 mA, 0.555 uA at typ).
+   * - DR34
+     - A window on the pad's capacitance wider than about 7 percent would pass a pad drawn on the wrong top metal.
+     - minor
+     - The window is 5 percent of the extracted value.
+     - Belongs to the input pad, which is not built yet (``input-pad`` in ``signoff/pending``).
    * - DR35
      - ``step_settle`` read the loss resistor of ``Ld``, which in low gain carries a quarter of M1's current, and called it the LNA current. M1's own current was never read, and it dips by 8 to 13 percent while the lines cross.
      - serious

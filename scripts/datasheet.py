@@ -183,6 +183,21 @@ def one_db_text(config, folder, name):
     return "%.1f dBm at typ and %.1f dBm at %s, the least of the corners" % (levels["typ"], levels[least], least)
 
 
+def package_gain_text(config, folder):
+    """Sds21 in the package at 5.2 GHz in high gain, at typ and at the corner where it is least."""
+    gains = {}
+    for corner in [corner["name"] for corner in config["corners"]]:
+        directory = folder / "spec" / "package" / corner
+        figures = printed_figures(directory)
+        if "sds21_db" not in figures:
+            raise DatasheetError("%s prints no sds21_db" % directory)
+        if not math.isfinite(figures["sds21_db"]):
+            raise DatasheetError("%s: sds21_db is not finite" % directory)
+        gains[corner] = figures["sds21_db"]
+    least = min(gains, key=gains.get)
+    return "%.1f dB at typ and %.1f dB at %s, the least of the corners" % (gains["typ"], gains[least], least)
+
+
 def standby_tail_table(config, folder):
     """Supply current after iref stops, and the wake-up, at every corner from the standby bench."""
     names = ["idd_1us_ua", "idd_5us_ua", "idd_20us_ua", "standby_ua", "wake_us"]
@@ -702,6 +717,7 @@ def build(folder, template, output, config_path=None):
         "highgain_limit": one_db_text(config, folder, "harmonic_limit_dbm"),
         "lowgain_limit": one_db_text(config, folder, "lowgain_limit_dbm"),
         "standby_tail": standby_tail_table(config, folder),
+        "package_gain": package_gain_text(config, folder),
     }
     text = fill(template.read_text(), fields, template)
 

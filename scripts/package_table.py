@@ -23,6 +23,19 @@ def progress(message):
     print("package_table: " + message, file=sys.stderr, flush=True)
 
 
+def case_of(text):
+    """Parameters of a run as printed, each number written alike (signoff prints 5 as 5.0)."""
+    items = []
+    for item in text.split():
+        name, value = item.split("=", 1)
+        try:
+            value = "%g" % float(value)
+        except ValueError:
+            pass
+        items.append("%s=%s" % (name, value))
+    return " ".join(items)
+
+
 def read_log(path):
     """Figures of every package and kick line of one log, by bench, corner and case."""
     if not Path(path).is_file():
@@ -44,7 +57,7 @@ def read_log(path):
                 fail("unreadable figure %r in %s" % (item, path))
             if not math.isfinite(figures[pair[1]]):
                 fail("unreadable figure %r in %s" % (item, path))
-        key = (match[1], match[2], match[3].strip())
+        key = (match[1], match[2], case_of(match[3]))
         if key in found:
             fail("%s holds two lines of %s" % (path, " ".join(key)))
         found[key] = figures

@@ -113,6 +113,15 @@ def write_curves(folder, samples=3):
         directory.mkdir(parents=True, exist_ok=True)
         write(str(directory / "standby.dat"), time, [np.zeros(time.shape), iref, idd] + branch)
     write_standby_figures(folder)
+    write_package_figures(folder)
+
+
+def write_package_figures(folder, gains=(11.68, 9.17, 10.99, 14.01)):
+    for corner, gain in zip(CORNERS, gains):
+        directory = folder / "spec" / "package" / corner
+        directory.mkdir(parents=True, exist_ok=True)
+        (directory / "post.log").write_text("package: reading\nreflection_max = 0.9921\nsds21_db = %s\n"
+                                            "lowgain_sds21_db = 1.37\n" % gain)
 
 
 def write_standby_figures(folder, high=(28.7, 5.62, 1.9, 0.56, 0.372), low=(28.6, 5.61, 1.8, 0.55, 0.371)):
@@ -524,6 +533,36 @@ def test_lowgain_limit_bad_log_fails(tmp_path, fault, message):
         log.write_text("harmonic_limit_dbm = -15.1\nlowgain_limit_dbm = -4.9x\n")
     else:
         log.write_text("iip3_dbm = -5.1\nharmonic_limit_dbm = -15.1\n")
+    with pytest.raises(SystemExit) as stop:
+        generate(folder, tmp_path / "doc")
+    assert message in str(stop.value) and "slow_cold" in str(stop.value)
+
+
+# Gain in the package, least over the corners in both orders
+@pytest.mark.parametrize("gains, text", [
+    ((11.68, 9.17, 10.99, 14.01), "11.7 dB at typ and 9.2 dB at slow_hot"),
+    ((11.68, 14.01, 10.99, 9.17), "11.7 dB at typ and 9.2 dB at fast_cold"),
+    ((9.17, 11.68, 10.99, 14.01), "9.2 dB at typ and 9.2 dB at typ"),
+])
+def test_package_gain_is_least_corner(tmp_path, gains, text):
+    print("datasheet test: package gain, least of %s" % (gains,))
+    folder = write_run(tmp_path, GOOD)
+    write_curves(folder)
+    write_package_figures(folder, gains)
+    assert "Package gain is %s, the least of the corners." % text in generate(folder, tmp_path / "doc")
+
+
+@pytest.mark.parametrize("fault, message", [("missing", "prints no"), ("garbled", "garbled"), ("absent", "prints no")])
+def test_package_gain_bad_log_fails(tmp_path, fault, message):
+    folder = write_run(tmp_path, GOOD)
+    write_curves(folder)
+    log = folder / "spec" / "package" / "slow_cold" / "post.log"
+    if fault == "missing":
+        log.unlink()
+    elif fault == "garbled":
+        log.write_text(log.read_text().replace("sds21_db = 10.99", "sds21_db = 10.9x"))
+    else:
+        log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith("sds21_db")))
     with pytest.raises(SystemExit) as stop:
         generate(folder, tmp_path / "doc")
     assert message in str(stop.value) and "slow_cold" in str(stop.value)

@@ -125,3 +125,9 @@ def test_garbled_figure_fails(tmp_path, old, new):
 def test_same_run_twice_fails(tmp_path):
     with pytest.raises(SystemExit, match="two logs hold"):
         build(tmp_path, LOGS + [LOGS[2]])
+
+
+# Parameters as signoff prints them
+def test_substrate_printed_as_a_float(tmp_path):
+    logs = edited(tmp_path, 1, "slow_hot rsubstrate=5:", "slow_hot rsubstrate=5.0:")
+    assert package_rows(build(tmp_path, logs))[15][:4] == ["5 ohm substrate", "slow_hot", "low", "0.9810"]

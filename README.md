@@ -4,7 +4,9 @@ Geobal is a 5.2 GHz low-noise amplifier with an integrated active balun, for the
 
 A cascode common-source LNA with inductive source degeneration is matched to 50 ohm at its input. Its output drives a common-source/common-gate active balun. The common-gate device MB2 takes the signal on its source, and the common-source device MB1 takes it on its gate, so the two drain currents are in antiphase. Their balance rests on equal branch transconductances, a solid AC ground on the gate of MB2, and one bias line for both gates. Each drain has an L-section into its 50 ohm load. A current-mirror bias network is fed by a 50 uA reference from the bench.
 
-The cascode of the LNA is split in three groups, so that a `lowgain` input can send three quarters of the signal current into `vdd` and step the gain down by 12 dB for strong signals. The LNA current and the balun are the same in both gain modes, and the input match moves up by about 0.16 GHz in low gain.
+The IP has two supply domains, so that it stays stable when it is bonded into a package. The LNA, its input network and its load `Ld` sit on `vddlna` and `vsslna`, and the balun, its loads, the output coupling and the bias block on `vdd` and `vss`. Each domain holds a decoupling cell, 20 pF in series with 8 ohm.
+
+The cascode of the LNA is split in three groups, so that a `lowgain` input can send three quarters of the signal current into `vddlna` and step the gain down by 12 dB for strong signals. The LNA current and the balun are the same in both gain modes, and the input match moves up by about 0.16 GHz in low gain.
 
 ```
                  Lg                                              Lbp   outcouple
@@ -26,10 +28,10 @@ The cascode of the LNA is split in three groups, so that a `lowgain` input can s
 | Mode | `lowgain` | `iref` | Cascode groups conducting | Gain |
 |---|---|---|---|---|
 | high gain | low | 50 uA | M2A and M2S into `Ld` (48 fingers) | every row of the specification |
-| low gain | high | 50 uA | M2A into `Ld`, M2D into `vdd` (12 and 36 fingers) | about 12 dB less |
+| low gain | high | 50 uA | M2A into `Ld`, M2D into `vddlna` (12 and 36 fingers) | about 12 dB less |
 | standby | either | stopped | none, every bias line falls towards `vss` | none |
 
-The cascode M2 has 84 fingers in three groups on the node `mid` above M1. M2A (12 fingers, gate on `casc`) always feeds `Ld`. M2S (36 fingers, gate on `casc_hi`) feeds `Ld` in high gain, and M2D (36 fingers, gate on `casc_lo`) feeds `vdd` in low gain. In either mode 48 fingers conduct at the same gate voltage, so M1 and its current do not move, and the signal current divides by width, a quarter into `Ld` in low gain. The input still sees the mode through the gate-drain capacitance of M1, because the impedance at `mid` changes when M2D takes its share to `vdd`, so the least S11 moves up in frequency in low gain (`s11_min_shift_ghz`, given under Results). Two CMOS inverters inside `lna` drive `casc_hi` and `casc_lo` from `lowgain`, each through a 1 kohm rppd into its own 3 pF MIM, which holds the line at AC ground. `lowgain` is a 1.2 V CMOS input that draws no static current. The IP holds no clock and no logic, because the decision to step the gain belongs to the automatic gain control of the radio.
+The cascode M2 has 84 fingers in three groups on the node `mid` above M1. M2A (12 fingers, gate on `casc`) always feeds `Ld`. M2S (36 fingers, gate on `casc_hi`) feeds `Ld` in high gain, and M2D (36 fingers, gate on `casc_lo`) feeds `vddlna` in low gain. In either mode 48 fingers conduct at the same gate voltage, so M1 and its current do not move, and the signal current divides by width, a quarter into `Ld` in low gain. The input still sees the mode through the gate-drain capacitance of M1, because the impedance at `mid` changes when M2D takes its share to `vddlna`, so the least S11 moves up in frequency in low gain (`s11_min_shift_ghz`, given under Results). Two CMOS inverters inside `lna` drive `casc_hi` and `casc_lo` from `lowgain`, each through a 1 kohm rppd into its own 3 pF MIM, which holds the line at AC ground. `lowgain` is a 1.2 V CMOS input that draws no static current. The IP holds no clock and no logic, because the decision to step the gain belongs to the automatic gain control of the radio.
 
 The cost of the split to the high-gain rows, measured on the schematic before the layout was changed, and the behaviour of the lines while they switch are described in `doc/gain_step.rst`.
 
@@ -42,7 +44,7 @@ The `standby` bench starts from the running state, stops `iref` with a 10 ns edg
 
 ## Results
 
-Every figure below comes from `signoff run signoff/geobal.toml` in the sign-off run of commit 4de2b7f (2026-12-24, 02:47 to 02:59 UTC), unless it names another run. `make signoff` writes the commit and the times of each configuration's run beside its run folder (`build/signoff/NAME.run`), and the datasheet cites its run from that file. The four cores `lna`, `balun`, `bias` and `outcouple` are drawn and extracted (capacitance only), and the six inductors (lumped Q = 10 models) and the wire loads to them come from their SPICE. The IIP3 and the agreement come from the Verilog-A model, which the `model` bench fills at each corner and in each gain mode from the block benches on the same extraction. The run ends in SIGNOFF PASS, and its three planted faults are caught at every corner. `make signoff` ran all five configurations in 12 min 20 s, each ending in SIGNOFF PASS, in a clean clone of that commit.
+Every figure below comes from `signoff run signoff/geobal.toml` in the sign-off run of commit c896964 (2026-12-24, 04:34 to 04:49 UTC), unless it names another run. `make signoff` writes the commit and the times of each configuration's run beside its run folder (`build/signoff/NAME.run`), and the datasheet cites its run from that file. The five cores `lna`, `balun`, `bias`, `outcouple` and `decap` are drawn and extracted (capacitance only), and the six inductors (lumped Q = 10 models) and the wire loads to them come from their SPICE. The IIP3 and the agreement come from the Verilog-A model, which the `model` bench fills at each corner and in each gain mode from the block benches on the same extraction. The run ends in SIGNOFF PASS, and its four planted faults are caught at every corner. `make signoff` ran all six configurations in 16 min 14 s, each ending in SIGNOFF PASS, in a clean clone of that commit, while a transient outside the sign-off took one core. Every figure of the specification's benches is the same as in the run before the supplies were split (commit 4de2b7f) to its printed digits, except the balance over the 40 mismatch samples, whose draws moved with the devices of the two `decap` cells.
 
 The specification judges high gain. The low-gain column gives the same figure with `lowgain` high, at its own worst corner, from the same run. The low-gain limits are the project's own rows (the architecture's mode rows), and where the low-gain column has none the figure is printed only.
 
@@ -51,8 +53,8 @@ The specification judges high gain. The low-gain column gives the same figure wi
 | Sds21 at 5.2 GHz | at least 9 dB | 17.31 dB | 14.70 dB | slow_hot | 4.63 dB | 2.21 dB at slow_hot | extracted cores |
 | Noise figure at 5.2 GHz | at most 5.0 dB | 1.92 dB | 2.47 dB | slow_hot | 6.41 dB | 7.73 dB at slow_hot (12 dB) | extracted cores |
 | S11, 5.15 to 5.35 GHz | at most -8 dB | -17.1 dB | -15.0 dB | slow_hot | -16.7 dB | -15.9 dB at slow_hot (-8 dB) | extracted cores |
-| Imbalance, 3 sigma of 40 samples | within 1.0 dB | | -0.12 to 0.35 dB | slow_cold | | -0.12 to 0.35 dB (1.0 dB) | extracted cores |
-| Phase error, 3 sigma of 40 samples | within 6 deg | | -0.07 to 0.60 deg | slow_cold | | -0.07 to 0.60 deg (6 deg) | extracted cores |
+| Imbalance, 3 sigma of 40 samples | within 1.0 dB | | -0.10 to 0.36 dB | slow_cold | | -0.10 to 0.36 dB (1.0 dB) | extracted cores |
+| Phase error, 3 sigma of 40 samples | within 6 deg | | 0.02 to 0.58 deg | slow_cold | | 0.02 to 0.58 deg (6 deg) | extracted cores |
 | Mu, 0.1 to 20 GHz | above 1 | 1.0641 | 1.0578 | slow_hot | 1.0641 | 1.0578 at slow_hot (1) | extracted cores |
 | Scs21, 0.1 to 20 GHz | below 0 dB | -12.2 dB | -11.4 dB | fast_cold | -24.6 dB | -24.0 dB at fast_cold (0 dB) | extracted cores |
 | Supply current, `iref` included | at most 11 mA | 6.01 mA | | typ only | | | extracted cores |
@@ -60,7 +62,7 @@ The specification judges high gain. The low-gain column gives the same figure wi
 | IIP3 | at least -15 dBm, model | -6.22 dBm | -7.82 dBm | fast_cold | 4.51 dBm | 1.44 dBm at slow_hot (-8 dBm) | model |
 | Model against transistors | at most 0.5 dB | 3e-9 dB | 1.3e-7 dB | fast_cold | 2.2e-7 dB | 3.9e-7 dB at fast_cold (0.5 dB) | model and extracted cores |
 
-The rows of the gain modes and of standby, from the same run:
+The rows of the gain modes, of standby and of the package, from the same run:
 
 | Row | Limit | typ | Worst | Where | Netlist |
 |---|---|---|---|---|---|
@@ -73,6 +75,10 @@ The rows of the gain modes and of standby, from the same run:
 | Input where the low-gain gain has fallen 1 dB (printed) | | -6.2 dBm | -8.3 dBm | slow_hot | extracted cores |
 | `standby_current`, supply current 50 us after `iref` stops | at most 1 uA | 0.555 uA | 0.662 uA | slow_hot | extracted cores |
 | `wake`, LNA and balun currents within 1 % after `iref` returns | at most 1 us | 0.377 us | 0.462 us | slow_hot | extracted cores |
+| `package_mu`, mu of `rfin` to the differential output in the package, 0.1 to 20 GHz, worse mode | above 1 | 1.0641 | 1.0579 | slow_hot | extracted cores |
+| `package_reflection`, largest of abs(S11), abs(S22) and abs(S33) in the package, 0.1 to 20 GHz, worse mode | below 1 | 0.9921 | 0.9928 | slow_hot | extracted cores |
+| Sds21 in the package at 5.2 GHz, high gain (printed) | | 11.75 dB | 9.23 dB | slow_hot | extracted cores |
+| S11 in the package, 5.15 to 5.35 GHz, high gain (printed) | | -6.63 dB | -6.43 dB | slow_hot | extracted cores |
 
 In the step, M1's current (read in the loss resistor of `Ls`) is the same in both modes within 0.1 percent, 3.72 mA at typ, and dips by 8.6 to 13.6 percent (slow_hot) while the lines cross. It is back within 2 percent 17 to 44 ns after the slower edge, before the load current in `Ld` (3.72 mA in high gain and 0.93 mA in low gain at typ), which sets `step_settle` at every corner. `mid` falls to 0.207 V at slow_cold and 0.226 V at slow_hot from about 0.35 V and 0.39 V settled, so M1 keeps at least 57 mV above the row's 0.15 V, and the drivers were not changed.
 
@@ -103,7 +109,7 @@ The balance of the balun with no mismatch, from the `sparam` runs of the same si
 
 Every current source keeps at least 0.1 V over its saturation voltage. Extraction renames the devices inside a drawn core, so the `bias` bench no longer reads them. It steps the supply down by 0.1 V after power-up and reads how far `vb`, `vbal` and the LNA current move, and the least drain-source voltage of MB1 and MB2 from the nets. Each bound is the move that a source within 0.1 V of saturation shows at the corner where that move is least, found on the schematic in a sweep of the supply against the device probes of the earlier bench (the note on the bias step).
 
-The table puts both side by side at every corner. The probe margins come from a run of the earlier probes beside the new bench on the schematic (`signoff sim` of a scratch configuration at each corner's supply, recorded in commit d82ce63 of 2026-12-23, before the standby bleed), and the new figures from the sign-off run of commit 4de2b7f (2026-12-24, 02:47 to 02:59 UTC).
+The table puts both side by side at every corner. The probe margins come from a run of the earlier probes beside the new bench on the schematic (`signoff sim` of a scratch configuration at each corner's supply, recorded in commit d82ce63 of 2026-12-23, before the standby bleed), and the new figures from the sign-off run of commit c896964 (2026-12-24, 04:34 to 04:49 UTC).
 
 | Corner | M1 | M2 | MB1 | MB2 | MN1 | MP1 | MP2 | LNA current move | `vb` move | `vbal` move | MB1, MB2 drain-source |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -121,16 +127,17 @@ The datasheet in `doc/datasheet.md` is the user guide to the IP. It gives every 
 
 ## Drawn cores
 
-The cores of `lna`, `balun`, `bias` and `outcouple` are drawn by one klayout.db script each in `layout/`, which places the kit's PCells, wires them and labels the ports. `make layout` writes `build/gds/CELL.gds`. Each core has a sign-off configuration of its own (`signoff/lna.toml`, `signoff/balun.toml`, `signoff/bias.toml`, `signoff/outcouple.toml`) with DRC, LVS, extraction and its rows on the block alone. All four passed with SIGNOFF PASS in `make signoff` on a clean clone of commit 4de2b7f (2026-12-24, 02:47 to 02:59 UTC), and the layout faults of `balun` and `outcouple` were caught by LVS.
+The cores of `lna`, `balun`, `bias`, `outcouple` and `decap` are drawn by one klayout.db script each in `layout/`, which places the kit's PCells, wires them and labels the ports. `make layout` writes `build/gds/CELL.gds`. Each core has a sign-off configuration of its own (`signoff/lna.toml`, `signoff/balun.toml`, `signoff/bias.toml`, `signoff/outcouple.toml`, `signoff/decap.toml`) with DRC, LVS, extraction and its rows on the block alone. All five passed with SIGNOFF PASS in `make signoff` on a clean clone of commit c896964 (2026-12-24, 04:34 to 04:49 UTC), and the layout faults of `balun` and `outcouple` were caught by LVS.
 
 | Core | Size | Row on the block alone | On the extraction, over the corners |
 |---|---|---|---|
 | `lna` | 131.0 x 94.4 um | S11 of the LNA with Lg, Ls and Ld, its drain on the balun, at most -8 dB, in each gain mode | high gain -18.7 to -15.5 dB (slow_hot), low gain -17.8 to -16.0 dB (slow_hot) |
 | `balun` | 119.3 x 132.8 um | phase error with no mismatch, `vbin` driven through the LNA's output network, within 6 deg | -1.31 to 1.60 deg (fast_cold) |
 | `bias` | 46.8 x 46.2 um | supply current 0.38 to 0.47 mA, `vb` 0.588 to 0.810 V, `vbal` 0.433 to 0.624 V | 0.386 to 0.454 mA, `vb` 0.652 to 0.734 V, `vbal` 0.480 to 0.566 V |
+| `decap` | 208.5 x 74.8 um | Re(Z) at 0.9 GHz within 6 to 12 ohm, which a shorted resistor fails (0.018 ohm), and the capacitance -1/(omega Im Z) within 16 to 24 pF, which a lost plate fails (12.1 to 14.7 pF), in two rows because at 0.9 GHz the resistor and the reactance are nearly equal and abs(Z) cannot tell them apart | 7.61 to 8.64 ohm (fast_cold to slow_cold), 18.05 to 22.00 pF (fast_cold to slow_hot) |
 | `outcouple` | 45.1 x 30.9 um | series capacitance of each path at 5.2 GHz (410 to 525 fF and 330 to 425 fF) and each bleed resistance (1.415 to 1.82 kohm), windows 2 percent outside their corner spread, which a plate of the other path's size fails | `outp` path 420 to 512 fF, `outm` path 339 to 413 fF, bleeds 1.45 to 1.78 kohm (fast_cold to slow_hot) |
 
-M1 is one rfnmos column, and the three cascode groups M2A, M2S and M2D are three rfnmos devices stacked in a second column on one Metal3 `mid` spine, with `Cex` over the source bus and a short Metal5 and TopMetal1 ground for `Ls` and the cascode decoupling. The gate buses of M2A and M2S run on the right of the column, that of M2D on the left above M1, and the drains of M2D rise to the `vdd` line. The two inverters and their 1 kohm rppd sit at the top of the tie ring, and the 3 pF plates of `casc_hi` and `casc_lo` above `Cdec` and `Cin`. MB1 and MB2 are one column of 32 single-finger cells, dummy, A, ABBA seven times, A, dummy, with equal drain trunks on Metal4 and Metal5 shielded by `vss`, and the two 5 pF plates of `Cg` beside the column. The PMOS mirror of the bias block is one interdigitated row of 8 um fingers around a common centre, the NMOS mirror is ABBA, and the balun reference diode of four MB1 fingers sits beside the `vbal` line. The standby bleed, an rppd of 34 strips, lies under the two decoupling plates. The output coupling is a mirrored pair: each plate is fed on TopMetal1 from its side of the core, its output leaves on a Metal5 tab at the bottom edge, and its bleed rppd sits under the tab, so both paths see the same wiring and only the plate sizes differ (17.5 um and 15.7 um squares, because the two L-sections are tuned apart). The pictures are drawn by `make layout-png` (`scripts/layout_png.py`).
+M1 is one rfnmos column, and the three cascode groups M2A, M2S and M2D are three rfnmos devices stacked in a second column on one Metal3 `mid` spine, with `Cex` over the source bus and a short Metal5 and TopMetal1 ground for `Ls` and the cascode decoupling. The gate buses of M2A and M2S run on the right of the column, that of M2D on the left above M1, and the drains of M2D rise to the `vdd` line. The two inverters and their 1 kohm rppd sit at the top of the tie ring, and the 3 pF plates of `casc_hi` and `casc_lo` above `Cdec` and `Cin`. MB1 and MB2 are one column of 32 single-finger cells, dummy, A, ABBA seven times, A, dummy, with equal drain trunks on Metal4 and Metal5 shielded by `vss`, and the two 5 pF plates of `Cg` beside the column. The PMOS mirror of the bias block is one interdigitated row of 8 um fingers around a common centre, the NMOS mirror is ABBA, and the balun reference diode of four MB1 fingers sits beside the `vbal` line. The standby bleed, an rppd of 34 strips, lies under the two decoupling plates. The output coupling is a mirrored pair: each plate is fed on TopMetal1 from its side of the core, its output leaves on a Metal5 tab at the bottom edge, and its bleed rppd sits under the tab, so both paths see the same wiring and only the plate sizes differ (17.5 um and 15.7 um squares, because the two L-sections are tuned apart). The decoupling cell is three 66.8 um MIM plates in a row (6.7 pF each, below the kit's largest single MIM), fed from a 30 um TopMetal1 strap, with its 8 ohm rppd (25 um wide and 0.5 um long, the kit's shortest) under the middle plate on a 25 um drop to the tie ring. The two heads of the rppd give 2.8 of its 8 ohm and a negative temperature coefficient, so it reads highest at slow_cold. The pictures are drawn by `make layout-png` (`scripts/layout_png.py`).
 
 ![lna core](doc/layout_lna.png)
 
@@ -139,6 +146,8 @@ M1 is one rfnmos column, and the three cascode groups M2A, M2S and M2D are three
 ![bias core](doc/layout_bias.png)
 
 ![outcouple core](doc/layout_outcouple.png)
+
+![decap core](doc/layout_decap.png)
 
 ## Ports
 
@@ -149,8 +158,34 @@ M1 is one rfnmos column, and the three cascode groups M2A, M2S and M2D are three
 | `outm` | output | antiphase output (common-gate branch), into 50 ohm, AC coupled |
 | `iref` | input | 50 uA reference current, sunk by the IP |
 | `lowgain` | input | 1.2 V CMOS, high for the low-gain mode |
-| `vdd` | supply | 1.2 V, 1.08 V to 1.32 V |
-| `vss` | ground | one ground for every block |
+| `vdd` | supply | 1.2 V, 1.08 V to 1.32 V, for the balun, its loads, the output coupling and the bias block |
+| `vss` | ground | ground of the balun domain, the reference of `iref` and `lowgain` |
+| `vddlna` | supply | 1.2 V, 1.08 V to 1.32 V, for the LNA, its input network and `Ld` |
+| `vsslna` | ground | ground of the LNA domain, which meets `vss` only on the board and through the substrate |
+
+## Integration in a package
+
+Geobal stays stable in a package only with its two supply domains apart and each domain decoupled on the die. Bond the pins as follows and provide what the table asks for.
+
+| Domain | Pins | Holds | Current that returns in it |
+|---|---|---|---|
+| LNA | `vddlna`, `vsslna` | `lna`, `Lg`, `Ls`, `Ld`, one `decap` | M1's input loop through `Ls`, the drain current through `Ld`, and in low gain the current that M2D dumps into the supply |
+| balun | `vdd`, `vss` | the balun, `Lt`, `Lbp`, `Lbm`, `outcouple`, `bias`, one `decap` | the output currents of MB1 and MB2, and the bias currents |
+
+Only the signal current through `Cc` crosses between the domains. With one supply pin and one ground pin the outputs' currents share a bondwire with M1's input loop, and the packaged circuit oscillates near the band (the note on the package oscillation). Each domain keeps its own decoupling, because the current that it returns at RF must not reach the other domain's wires. The decoupling is damped, since 20 pF alone would resonate with the 1.5 nH of its supply and ground wires near 1 GHz. The 8 ohm in series is close to sqrt(L/C) of that loop, so the loop's Q is about 1.
+
+The grounds meet on the board. Do not join `vss` and `vsslna` with metal on the die. The substrate joins them anyway, and the package bench holds 20 ohm there (5 ohm is tabled in `doc/package_table.rst`). `iref` and `lowgain` are referred to `vss`.
+
+The package rows assume one bondwire of 1 nH and 0.1 ohm on every signal and supply pin, and two wires in parallel (0.5 nH and 0.05 ohm) on each of `vss` and `vsslna`, with the 50 ohm source and loads and an ideal 1.2 V supply on the board side. `make package` repeats the rows at fast_cold and slow_hot with every wire 30 percent shorter and 30 percent longer, and with 5 ohm of substrate.
+
+The chip must provide the following:
+
+- Four supply pins on their own bondwires, `vdd`, `vddlna`, `vss` and `vsslna`, each ground pin bonded twice.
+- One supply of 1.08 to 1.32 V for `vdd` and `vddlna`, decoupled on the board at the pins. Both may come from the same regulator.
+- Both grounds on the board's ground plane, close to the pins.
+- A 50 uA reference current sunk into `iref`, and `lowgain` as a 1.2 V CMOS level.
+- The matching network on the board. The rows of the specification hold at the die's own pins, where the 50 ohm source and loads are defined. In the package the bondwires detune the match and the output L-sections, and the gain and match there are printed only.
+- ESD protection at `rfin`, which the IP does not hold yet (`input-pad` in `signoff/pending`).
 
 ## Blocks
 
@@ -160,18 +195,19 @@ M1 is one rfnmos column, and the three cascode groups M2A, M2S and M2D are three
 | `balun` | `cells/balun.spice` | `in vbin dp dm vbal vss` | `layout/balun.py` |
 | `bias` | `cells/bias.spice` | `iref vb vbal vdd vss` | `layout/bias.py` |
 | `outcouple` | `cells/outcouple.spice` | `dp dm outp outm vss` | `layout/outcouple.py` |
+| `decap` | `cells/decap.spice` | `vdd vss` | `layout/decap.py` |
 | `ind_q10` | `cells/inductor.spice` | `a b`, parameter `l` | no |
-| `geobal` | `cells/geobal.spice` | `rfin outp outm iref lowgain vdd vss` | no |
+| `geobal` | `cells/geobal.spice` | `rfin outp outm iref lowgain vdd vss vddlna vsslna` | no |
 
-The top `geobal` holds the blocks and three stages around them: `lna_input` (Lg, Ls), `lna_load` (Ld) and `balun_load` (Lt and the drain feeds Lbp and Lbm), each with the estimated wire loads of the runs from the drawn cores to the inductors. Every listed cell is drawn, so every transistor row simulates the extracted cores, with only the six inductors and those wire loads from SPICE. The leaf blocks are the cells of the sign-off configuration, so every bench simulates the extraction of a drawn block, and the benches include the top. A change to the SPICE of a drawn block reaches no simulation until its layout script draws it too.
+The top `geobal` holds the blocks and three stages around them: `lna_input` (Lg, Ls), `lna_load` (Ld) and `balun_load` (Lt and the drain feeds Lbp and Lbm), each with the estimated wire loads of the runs from the drawn cores to the inductors. `lna`, `lna_input`, `lna_load` and one `decap` sit on `vddlna` and `vsslna`, and the other blocks and the second `decap` on `vdd` and `vss`. Every listed cell is drawn, so every transistor row simulates the extracted cores, with only the six inductors and those wire loads from SPICE. The leaf blocks are the cells of the sign-off configuration, so every bench simulates the extraction of a drawn block, and the benches include the top. A change to the SPICE of a drawn block reaches no simulation until its layout script draws it too.
 
 ## Running it
 
-You need ngspice 45, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 or later with its `venv` module, and `signoff`, the sign-off command installed on this machine. `make deps`, which `make test` and `make typical` call, creates a virtual environment in `build/venv` and installs the packages pinned in `requirements.txt` into it (KLayout's Python module among them), so a system Python that refuses installs (a Debian one, for example) is left alone. The environment also sees the interpreter's own packages, and a package already there at its pinned version is not fetched again. Every Python step of the Makefile, and the measurement commands that `signoff` starts as `python3`, run in that environment. Set `HOST_PYTHON` to build it from another interpreter. Only a run whose last line is SIGNOFF PASS is signed off. The whole circuit and the four drawn cores stand at SIGNOFF PASS, and the project's open items are listed in `signoff/pending`.
+You need ngspice 45, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 or later with its `venv` module, and `signoff`, the sign-off command installed on this machine. `make deps`, which `make test` and `make typical` call, creates a virtual environment in `build/venv` and installs the packages pinned in `requirements.txt` into it (KLayout's Python module among them), so a system Python that refuses installs (a Debian one, for example) is left alone. The environment also sees the interpreter's own packages, and a package already there at its pinned version is not fetched again. Every Python step of the Makefile, and the measurement commands that `signoff` starts as `python3`, run in that environment. Set `HOST_PYTHON` to build it from another interpreter. Only a run whose last line is SIGNOFF PASS is signed off. The whole circuit and the five drawn cores stand at SIGNOFF PASS, and the project's open items are listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make layout` | draws the four cores into `build/gds/` |
+| `make layout` | draws the five cores into `build/gds/` |
 | `make model` | compiles `model/geobal.va` with OpenVAF into `build/geobal.osdi` |
 | `make test` | installs the Python packages into `build/venv`, compiles the model, runs the measurement tests, draws the cores, runs `signoff run` on each configuration in `signoff/` and writes its commit and times to `build/signoff/NAME.run`, writes the Touchstone files, and prints `signoff/pending` |
 | `make typical` | installs the Python packages into `build/venv`, runs every bench of the whole circuit at the typical corner and prints the table of results |
@@ -181,6 +217,7 @@ You need ngspice 45, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 
 | `make plots`, `make layout-png` | draw `build/typical.png` from the runs of `make typical`, and the pictures of the cores |
 | `make datasheet` | writes `doc/datasheet.md` and its curves from the sign-off run in `build/signoff/geobal` |
 | `make touchstone` | writes `build/touchstone/geobal_CORNER_MODE.s3p` (MODE `highgain` or `lowgain`) for every corner from the sign-off run in `build/signoff/geobal`, and reads each back against the run's Sds21, S11 and gain step |
+| `make package` | runs `package` at fast_cold and slow_hot with every bondwire 30 percent shorter and longer and with 5 ohm of substrate, and the kick in the package (`package/package.toml`), and writes `doc/package_table.rst` |
 | `make twotone` | runs a two-tone transient on the extracted circuit at typ and at the corner of the least model IIP3, about an hour a run, and writes `doc/twotone_table.rst` (`doc/twotone.rst`) |
 
 CI runs `.ci/run`, which calls `make test`. Every command below `make test` in the table except `make touchstone` runs outside CI, and its results are recorded in `doc/`. `make compare`, `make crossings`, `make mismatch300` and `make twotone` were last run before the cascode was split, so their records describe the circuit of that time. Run times are recorded in `doc/runtime.rst`, the design review in `doc/design_review.rst`, and each design failure met so far in `doc/notes/`.
@@ -196,8 +233,11 @@ CI runs `.ci/run`, which calls `make test`. Every command below `make test` in t
 | `bias` | transient from power-up, then the supply 0.1 V lower | `dlna_pct dvb_mv dvbal_mv vds_balun_v`, and the levels and branch currents |
 | `step` | transient with no tone, `lowgain` up at 50 ns and down at 400 ns with 1 ns edges through 1 kohm | `settle_up_ns settle_down_ns settle_ns` (the later of M1's current in `Ls` and the load current in `Ld` within 2 %), `lna_settle_ns load_settle_ns`, `ilna_high_ma ilna_low_ma ilna_dip_pct` (M1), `iload_high_ma iload_low_ma` (`Ld`), `mid_min_v` |
 | `standby` | transient with no tone, `iref` stopped at 1 us and back at 51 us with 10 ns edges, in both gain modes | `standby_ua idd_1us_ua idd_5us_ua idd_20us_ua wake_us` and the settled branch currents, the same with the prefix `lowgain_`, and `standby_worst_ua wake_worst_us` |
+| `package` | the IP in its package, every pin on a bondwire (parameter `lwire`, 1 nH, each ground pin half of it) with the 50 ohm ports and the supply on the board, and `rsubstrate` (20 ohm) between `vsslna` and `vss`, three-port S-parameters from 0.1 to 20 GHz in 10 MHz steps, in high gain and then in low gain | `reflection_max reflection_ghz mu_min mu_ghz sds21_db s11_max_db`, the same with the prefix `lowgain_`, and `reflection_worst mu_worst` (the worse of both modes) |
+| `kick` | outside CI (`package/package.toml`): the same package from power-up, kicked at 600 ns by a 1 mV, 20 ps pulse behind the 50 ohm source, 40 ns, in both modes | `early_pp_mv late_pp_mv` (differential output 1 to 5 ns after the kick and over the last 4 ns), `decay_db ring_ghz`, the same with the prefix `lowgain_`, and `decay_worst_db` |
 | `balun` | the balun alone at 5.2 GHz, `vbin` driven through the LNA's output network (`signoff/balun.toml`) | `phase_error_deg imbalance_db` |
 | `levels` | the bias block alone from power-up (`signoff/bias.toml`) | `idd_ma vb_v vbal_v` |
+| `decap` | the decoupling cell alone at 0.9 GHz, `vdd` driven at the corner's supply (`signoff/decap.toml`) | `decap_resistance_ohm` (Re(Z)) and `decap_capacitance_pf` (-1/(omega Im Z)) |
 | `outcouple` | the output coupling alone, each plate driven at 5.2 GHz with both outputs on AC ground, and 0.1 V on each output (`signoff/outcouple.toml`) | `cs_p_ff cs_m_ff rbleed_p_ohm rbleed_m_ohm` |
 | `model_gain` | command: the LNA into the balun, the LNA's drain admittance, the balun driven through it, the model at small signal, and the whole circuit's S-parameters, each in both modes | the model's `sds21_db imbalance_db phase_error_deg`, its parameters `model_*`, `block_sum_error_db`, the same with the prefix `lowgain_`, and `band_error_db` (the worse of `high_band_error_db` and `lowgain_band_error_db`) with `band_worst_ghz` |
 | `model` | command: the same, the harmonic deck (high gain: -40 to -28 dBm in 3 dB steps for the fit, then on to -10 dBm for the 1 dB point; low gain: -28 to -16 dBm for the fit, then -10 to 0 dBm for the 1 dB point) and its fits, and the model with two tones at 5.18 and 5.22 GHz in both modes | `iip3_dbm`, `gain_error_db`, `band_error_db`, `harmonic_iip3_dbm`, `cubic_spread_db`, `harmonic_limit_dbm`, `vbin_iip3_dbm` (from `vbin`, the source of MB2, so it holds MB2's own input nonlinearity beside the LNA's), the fit's figures, and `lowgain_iip3_dbm lowgain_gain_error_db lowgain_compression_db lowgain_limit_dbm lowgain_vbin_iip3_dbm` |

@@ -15,12 +15,14 @@ Every figure in this datasheet comes from one sign-off run, {{run}}, unless its 
 | `outm` | output | antiphase output of the common-gate branch, AC coupled, into 50 ohm |
 | `iref` | input | 50 uA reference current, sunk by the IP, stopped for standby |
 | `lowgain` | input | 1.2 V CMOS, high for the low-gain mode |
-| `vdd` | supply | 1.2 V nominal, 1.08 to 1.32 V |
-| `vss` | ground | one ground for every block, joined at this port |
+| `vdd` | supply | 1.2 V nominal, 1.08 to 1.32 V, for the balun, the output coupling and the bias |
+| `vss` | ground | ground of the balun domain, and the reference of `iref` and `lowgain` |
+| `vddlna` | supply | 1.2 V nominal, 1.08 to 1.32 V, for the LNA |
+| `vsslna` | ground | ground of the LNA domain, joined to `vss` on the board only |
 
 ## Supply and reference current
 
-Geobal runs from one supply at `vdd`, 1.2 V nominal. You must feed a 50 uA current into `iref` from a source referred to `vdd`. An NMOS and a PMOS mirror copy the reference into two diodes, one finger of M1 for the LNA gate line `vb` and four fingers of MB1 for both balun gates on `vbal`, and the LNA and balun currents follow those diodes. The supply current in the table below counts the reference current too.
+Geobal runs from one supply of 1.2 V nominal, brought in on two pairs of pins: `vddlna` and `vsslna` for the LNA, its input network and its load `Ld`, and `vdd` and `vss` for the balun, its loads, the output coupling and the bias block. Feed `vdd` and `vddlna` from the same supply, and join `vss` and `vsslna` on the board's ground plane, not on the die. Each domain holds 20 pF of decoupling in series with 8 ohm. The section In a package gives the reasons and the bondwires that the package rows assume. Every row of the specification is taken at the die's own pins, with one source on both supply pins and both grounds on the testbench ground, so the supply current below is that of the whole IP. You must feed a 50 uA current into `iref` from a source referred to `vdd`. An NMOS and a PMOS mirror copy the reference into two diodes, one finger of M1 for the LNA gate line `vb` and four fingers of MB1 for both balun gates on `vbal`, and the LNA and balun currents follow those diodes. The supply current in the table below counts the reference current too.
 
 The bias network has no self-biased loop, so it needs no start-up circuit. The supply and the reference may ramp up together. The testbenches that start from power-up ramp both from zero in 200 ns.
 
@@ -29,7 +31,7 @@ The bias network has no self-biased loop, so it needs no start-up circuit. The s
 | Mode | `lowgain` | What changes |
 |---|---|---|
 | high gain | low | nothing: every row of the specification is judged in this mode |
-| low gain | high | the LNA sends three quarters of its signal current into `vdd`, so the gain falls by about 12 dB while the current and the balun stay as they are, and the input match moves up by about 0.16 GHz |
+| low gain | high | the LNA sends three quarters of its signal current into `vddlna`, so the gain falls by about 12 dB while the current and the balun stay as they are, and the input match moves up by about 0.16 GHz |
 | standby | either | `iref` stopped: every bias current falls away and only leakage remains after some tens of microseconds |
 
 Drive `lowgain` from a 1.2 V CMOS output of the radio's gain control, referred to `vdd` and `vss`. It drives the gates of two small inverters and draws no static current. The testbenches drive it through 1 kohm with 1 ns edges. After an edge, M1's current and the share of it that reaches the load `Ld` both settle within 2 percent in the time of the row `step_settle`, and the step up is the slower edge. While the cascode lines cross, M1's current dips by about 10 percent and its drain `mid` falls, which the row `step_headroom` holds at 0.15 V or more. There is no clock or register inside the IP.
@@ -45,6 +47,25 @@ Stop the current into `iref` to put Geobal in standby, and start it again to wak
 {{standby_tail}}
 
 Allow for the tail if your system budgets the standby current over short idle periods. The wake-up is set by the gate of MB2, which charges behind `Cg`, and it sits well inside the receive-to-transmit turnaround of 802.11.
+
+## In a package
+
+The rows of the specification hold at the die's own pins. Bonded into a package, Geobal must also stay stable, because an oscillation cannot be trimmed away off chip. The package testbench puts every pin on a bondwire of 1 nH and 0.1 ohm, and each ground pin on two wires in parallel (0.5 nH and 0.05 ohm), with 20 ohm of substrate between `vsslna` and `vss`, the 50 ohm source and loads and an ideal supply on the board side. Its rows, the project's own, are `package_mu` (mu of `rfin` to the differential output above 1) and `package_reflection` (the largest of abs(S11), abs(S22) and abs(S33) below 1), from 0.1 to 20 GHz, each the worse of both gain modes, at every corner, in bench `package` of {{run}}. Both are least at 0.1 GHz, where the outputs' series capacitors reflect nearly all.
+
+The LNA's input loop, its load and the current that M2D dumps in low gain return in the LNA domain, and the balun's output currents in the balun domain. With one supply pin and one ground pin those currents share a wire, and the packaged circuit oscillates near 5.3 GHz. Each domain's decoupling is damped, because 20 pF alone resonates with the 1.5 nH of its supply and ground wires near 1 GHz. With the damping resistor shorted, the reflection at `rfin` reaches about 1.05 near 1 GHz at every corner.
+
+The same testbench was run outside the sign-off at fast_cold and slow_hot with every bondwire 30 percent shorter (0.7 nH) and 30 percent longer (1.3 nH), and with 5 ohm of substrate instead of 20 ohm (`make package` on a clean clone of commit c896964, @@PACKAGE_RUN@@). The table gives the worst of both corners and both gain modes.
+
+| Package | Largest reflection | Least mu | Sds21 at 5.2 GHz, high gain |
+|---|---|---|---|
+| 1 nH wires, 20 ohm substrate | 0.9928 | 1.0579 | 9.2 to 14.1 dB |
+| 0.7 nH wires | 0.9928 | 1.0579 | 10.9 to 15.9 dB |
+| 1.3 nH wires | 0.9927 | 1.0579 | 7.9 to 12.6 dB |
+| 5 ohm substrate | 0.9928 | 1.0579 | 10.5 to 15.7 dB |
+
+The largest reflection and the least mu lie at 0.1 GHz in every case and do not move with the wires. In the same run the package was powered up, and at 600 ns a pulse of 1 mV for 20 ps was applied behind the 50 ohm source. @@KICK@@
+
+The gain and match in the package are printed only, since the board's matching network belongs to you. The bondwires pull the match and the output L-sections off the band, so Sds21 in the package at 5.2 GHz is {{package_gain}} in high gain.
 
 ## Operating conditions
 
@@ -68,7 +89,7 @@ In high gain, keep the input below the 1 dB point given under Gain modes. The ha
 
 The table gives every row of the Geobal specification and, marked "project", the rows that the project adds. Each row is judged at every corner, unless the specification names fewer, and the balance rows over the mismatch samples. Worst is the value closest to the limit, and Where names its corner. For the two balance rows, Worst gives the mean minus and plus three sigma of the samples, and Typical gives the figure at typ without mismatch. Status is the verdict of the sign-off run on that row. A stretch row is printed and gates nothing.
 
-Source tells you what was simulated. "extraction" means the four drawn cores `lna`, `balun`, `bias` and `outcouple` extracted with capacitance only, with the six inductors and the wire loads to them from their SPICE. "model" means the Verilog-A model of Geobal, compiled with OpenVAF, which takes its gain, balance and cubic term at each corner from testbenches of the extracted blocks. The model testbenches also run the harmonic testbench and the block testbenches on the transistors, and the rows taken from those come from the extraction. {{unmeasured}}
+Source tells you what was simulated. "extraction" means the five drawn cores `lna`, `balun`, `bias`, `outcouple` and `decap` extracted with capacitance only, with the six inductors and the wire loads to them from their SPICE. "model" means the Verilog-A model of Geobal, compiled with OpenVAF, which takes its gain, balance and cubic term at each corner from testbenches of the extracted blocks. The model testbenches also run the harmonic testbench and the block testbenches on the transistors, and the rows taken from those come from the extraction. {{unmeasured}}
 
 {{rows}}
 
@@ -114,7 +135,7 @@ Output per tone, third-order product and gain change of the Verilog-A model agai
 
 ## Drawn cores
 
-The cores of `lna`, `balun`, `bias` and `outcouple` are drawn with the kit's PCells, each by its own script, and each is clean in DRC and LVS in its own sign-off configuration. The six inductors lie outside the cores.
+The cores of `lna`, `balun`, `bias`, `outcouple` and `decap` are drawn with the kit's PCells, each by its own script, and each is clean in DRC and LVS in its own sign-off configuration. The six inductors lie outside the cores.
 
 | Core | Size | Contents |
 |---|---|---|
@@ -122,6 +143,7 @@ The cores of `lna`, `balun`, `bias` and `outcouple` are drawn with the kit's PCe
 | `balun` | 119.3 x 132.8 um | MB1 and MB2 in one column of 32 single-finger cells (dummy, A, ABBA seven times, A, dummy) with equal drain trunks, and the two 5 pF plates of `Cg` |
 | `bias` | 46.8 x 46.2 um | the PMOS mirror interdigitated about a common centre, the NMOS mirror in ABBA, the balun reference diode beside the `vbal` line, and the 0.74 Mohm standby bleed under the decoupling plates |
 | `outcouple` | 45.1 x 30.9 um | the two series plates and the two 1.6 kohm bleed resistors as a mirrored pair, each plate fed from its side and each output on a Metal5 tab at the bottom edge |
+| `decap` | 208.5 x 74.8 um | three 6.7 pF plates in a row, fed from a wide TopMetal1 strap, and the 8 ohm rppd (25 um wide) under the middle plate on a wide drop to the tie ring, one instance in each domain |
 
 ![lna core](layout_lna.png)
 
@@ -130,6 +152,8 @@ The cores of `lna`, `balun`, `bias` and `outcouple` are drawn with the kit's PCe
 ![bias core](layout_bias.png)
 
 ![outcouple core](layout_outcouple.png)
+
+![decap core](layout_decap.png)
 
 ## S-parameter files
 
@@ -140,7 +164,8 @@ Touchstone files of the three-port (ports 1 `rfin`, 2 `outp`, 3 `outm`, 50 ohm, 
 - The six inductors are not drawn. The inductors are lumped models with a Q of 10 at 5.2 GHz, set by a fixed series resistance, so their self-resonance, their coupling and any other Q are not simulated.
 - The extraction gives capacitance only. Wire resistance, and the inductance of the ground returns of `Ls` and `Cg`, are not in any run.
 - The wiring from the cores to the inductors is an estimated 20 fF load on each net.
-- The testbenches join the ports directly to the 50 ohm source and loads, so no pad, bond wire or board trace is included.
+- The testbenches of the specification join the ports directly to the 50 ohm source and loads. The package testbench adds bondwires with a fixed inductance and resistance, and no mutual inductance between them, no pad and no board trace.
+- The substrate between the two grounds is a single resistor in the package testbench, because each core is extracted alone and no extraction holds that path.
 - The reference current is an ideal source in every testbench, so its noise and its output resistance are not included.
 - Some rows hold by construction and add no check of their own. `model_agreement`, `model_agreement_lowgain` and `block_sum` compare the model with the transistors at 5.2 GHz, where the LNA and balun gains are measured in place, so their product is Sds21 for any circuit. The model's own Sds21 row `model_sds21` holds it to the gain limit, and `model_band_agreement` compares it with the transistors at 5.15, 5.25 and 5.35 GHz, where nothing was fitted. `imbalance_lowgain` and `phase_error_lowgain` equal the high-gain rows on every sample, because the split of `outp` against `outm` is a ratio of two transfers from the one node `vbin`, which the mode does not change. `mu_lowgain` equals `mu`, because both are least at 0.1 GHz, where mu is 1/abs(S22) of the output network.
 - The records of the crossings, of the schematic against the extraction, of the 300 mismatch samples and of the two-tone runs on the transistors were made before the cascode was split, so they describe the earlier circuit.

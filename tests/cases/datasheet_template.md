@@ -15,3 +15,5 @@ Low gain holds 1 dB up to {{lowgain_limit}}.
 Standby tail:
 
 {{standby_tail}}
+
+Package gain is {{package_gain}}.
