@@ -12,6 +12,7 @@ MODES = (("", "kick.dat", False), ("lowgain_", "kick_lowgain.dat", True))
 KICK_V = 1e-3
 AFTER_KICK = 39e-9
 EARLY = (1e-9, 5e-9)
+RING = (0.5e-9, 5e-9)
 LATE = 4e-9
 MIN_POINTS = 100
 DRIVE_LOW_V = 0.1
@@ -49,9 +50,13 @@ def window(time, start, stop, path, what):
 
 
 def ring_frequency(time, signal):
-    """Frequency of the largest spectral line of a uniformly sampled record, zero padded eightfold."""
+    """Frequency of the largest spectral line of a uniformly sampled record, zero padded eightfold.
+
+    The record is not windowed, because a decaying ringing is largest at its start, where a window
+    would weigh it least.
+    """
     step = float(np.median(np.diff(time)))
-    spectrum = np.abs(np.fft.rfft((signal - np.mean(signal)) * np.hanning(signal.size), 8 * signal.size))
+    spectrum = np.abs(np.fft.rfft(signal - np.mean(signal), 8 * signal.size))
     return float(np.fft.rfftfreq(8 * signal.size, step)[int(np.argmax(spectrum[1:])) + 1])
 
 
@@ -68,12 +73,14 @@ def figures(time, emf, outp, outm, path):
     output = output - float(np.mean(output[before]))
     early = window(time, start + EARLY[0], start + EARLY[1], path, "after the kick")
     late = window(time, time[-1] - LATE, time[-1], path, "at the end")
+
+    # Take the frequency from 0.5 ns on, where the ringing is largest, since a decayed record holds only drift
+    ringing = window(time, start + RING[0], start + RING[1], path, "of ringing")
     early_pp = float(np.ptp(output[early]))
     late_pp = float(np.ptp(output[late]))
     if early_pp <= 0:
         raise MeasureError("%s: the differential output does not move after the kick" % path)
 
-    ringing = window(time, start + EARLY[0], time[-1], path, "of ringing")
     return [
         ("early_pp_mv", early_pp * 1e3, "%.5g"),
         ("late_pp_mv", late_pp * 1e3, "%.5g"),

@@ -78,6 +78,13 @@ def test_ring_frequency(run, tmp_path, frequency):
     assert figures["ring_ghz"] == pytest.approx(frequency / 1e9, abs=0.03)
 
 
+def test_ring_frequency_of_a_ringing_that_dies_early(run, tmp_path):
+    drift = 1e-10 * np.sin(2 * np.pi * 3e6 * TIME)
+    figures = measure(run, tmp_path, ringing(1e-3, 0.7e-9) + drift)
+    assert figures["ring_ghz"] == pytest.approx(5.3, abs=0.05)
+    assert figures["decay_db"] > 100
+
+
 def test_output_level_before_the_kick_is_removed(run, tmp_path):
     figures = measure(run, tmp_path, ringing(1e-3, 10e-9, offset=0.05))
     assert figures["decay_db"] == pytest.approx(expected_decay(10e-9), abs=0.02)
