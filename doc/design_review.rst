@@ -171,7 +171,7 @@ The plan was reviewed before any circuit was drawn, by hand calculation against 
      - The signal current through ``Cc`` returns through both ground wires, and the substrate joins the two grounds on the die, while the package was to be run with nominal wires only.
      - moderate
      - The ``package`` deck takes the bondwire inductance as the parameter ``lwire`` and holds ``rsubstrate`` (20 ohm) between ``vsslna`` and ``vss``. ``make package`` repeats it with every wire 30 percent shorter and longer and with 5 ohm of substrate.
-     - ``package`` at every corner with 20 ohm in the sign-off run of commit c896964 (2026-12-24, 04:34 to 04:49 UTC): largest reflection 0.9914 to 0.9928 and least mu 1.0579 to 1.0716. ``make package`` on a clean clone of the same commit (@@PACKAGE_RUN@@) at fast_cold and slow_hot: the same two figures to four digits with 0.7 nH and 1.3 nH wires and with 5 ohm, in both modes (``doc/package_table.rst``).
+     - ``package`` at every corner with 20 ohm in the sign-off run of commit c896964 (2026-12-24, 04:34 to 04:49 UTC): largest reflection 0.9914 to 0.9928 and least mu 1.0579 to 1.0716. ``make package`` on a clean clone of commit 6d90a3e (2026-12-24, 05:31 to 05:43 UTC), which holds the same circuit, at fast_cold and slow_hot in both modes: with 0.7 nH and 1.3 nH wires and with 5 ohm the largest reflection stays within 0.9914 to 0.9928 and the least mu within 1.0579 to 1.0716, both at 0.1 GHz (``doc/package.rst``). The kick of the same run decays by 66 dB or more within 40 ns.
    * - DR32
      - The catch of an undamped decoupling had been measured with both damping resistors shorted, and a fault in one instance alone had never been run.
      - minor

@@ -185,3 +185,21 @@ The high-gain pass of the harmonic deck runs eleven levels instead of five, whic
    * - ``.ci/run`` on a fresh clone with an empty HOME, with the gain-step repairs (commit 15d3607, ``signoff/geobal.toml`` 12 min 14 s)
      - 14 min 50 s
      -
+
+Supply domains and package
+--------------------------
+
+The sign-off adds the ``package`` bench, the ``decap`` configuration and the decap fault, which rebuilds the layout and reruns ``package`` at every corner. ``make package`` runs outside CI. The times below were taken on 2026-12-24, on the 8-core machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall time
+     - CPU time
+   * - ``make signoff`` on a clean clone of commit c896964, all six configurations (``signoff/geobal.toml`` 15 min 23 s), while a kick transient took one core beside it
+     - 16 min 14 s
+     -
+   * - ``make package`` on a clean clone of commit 6d90a3e: the three sweeps of ``package`` at two corners (1 min 21 s), then ``kick`` at fast_cold and slow_hot side by side, each mode about 5 min
+     - 11 min 29 s
+     -

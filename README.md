@@ -86,6 +86,8 @@ The least S11 lies higher in low gain at every corner, by 0.156 GHz at typ (5.26
 
 Some rows hold by construction, so they show that a figure is carried through rather than check the circuit again. `imbalance_lowgain` and `phase_error_lowgain` equal the high-gain rows on every one of the 40 samples, because the split of `outp` against `outm` is a ratio of two transfers from the one node `vbin`, which the mode does not change. `mu_lowgain` equals `mu`, because both are least at 0.1 GHz, where mu is 1/abs(S22) of the output network. `model_agreement`, `model_agreement_lowgain` and `block_sum` hold for any circuit, because the LNA and balun gains of the model are measured in place at 5.2 GHz and their product is Sds21. The model meets a test that it could fail in `model_sds21` and in `model_band_agreement`, which compares its Sds21 with the transistors' at 5.15, 5.25 and 5.35 GHz, where it was not fitted. The model's gain moves by less than 0.1 dB per 100 MHz (the document on the model), while the transistors' rises from 5.15 to 5.35 GHz by 0.11 to 0.44 dB, most in low gain, so the worst point of every corner lies at 5.35 GHz (0.27 dB at typ and 0.30 dB at fast_cold).
 
+In the package both rows are least at 0.1 GHz in both modes at every corner, where the series capacitors of the outputs reflect nearly all, so `package_mu` equals `mu` on the die's pins. The bondwires detune the input match and the output L-sections, and the gain at 5.2 GHz falls to 9.2 to 14.1 dB with an in-band S11 of -6.4 to -6.6 dB, which the board's network must restore. With the damping resistor of `decap` shorted (the planted fault) the reflection at `rfin` exceeds 1 near 1 GHz at every corner. The package with every bondwire 30 percent shorter and longer, with 5 ohm of substrate, and a kick of 1 mV for 20 ps in the package, all stable and decaying by 66 dB or more within 40 ns, are recorded in `doc/package.rst`.
+
 The supply current after `iref` stops falls from 26.2 uA at 1 us to 4.8 uA at 5 us and 1.3 uA at 20 us at typ (28.9, 5.2 and 1.4 uA at slow_hot). Both gain modes give the same tail within 1 nA and the same wake-up within 0.2 ns, because the gain mode changes only where M1's current returns to the supply. MB2's branch is the last to settle at every corner. The tail at each corner is tabled and drawn in the datasheet.
 
 The release run, `signoff run --release` on `signoff/geobal.toml`, `signoff/lna.toml`, `signoff/balun.toml` and `signoff/bias.toml`, recorded in commit 870dd20 (2026-12-23 10:05 UTC), was made before the gain step and ended in SIGNOFF PASS on each. It has not been made again since. What stays in `signoff/pending` are the findings kept open from the layout and the sign-off's labels.
@@ -176,7 +178,7 @@ Only the signal current through `Cc` crosses between the domains. With one suppl
 
 The grounds meet on the board. Do not join `vss` and `vsslna` with metal on the die. The substrate joins them anyway, and the package bench holds 20 ohm there (5 ohm is tabled in `doc/package_table.rst`). `iref` and `lowgain` are referred to `vss`.
 
-The package rows assume one bondwire of 1 nH and 0.1 ohm on every signal and supply pin, and two wires in parallel (0.5 nH and 0.05 ohm) on each of `vss` and `vsslna`, with the 50 ohm source and loads and an ideal 1.2 V supply on the board side. `make package` repeats the rows at fast_cold and slow_hot with every wire 30 percent shorter and 30 percent longer, and with 5 ohm of substrate.
+The package rows assume one bondwire of 1 nH and 0.1 ohm on every signal and supply pin, and two wires in parallel (0.5 nH and 0.05 ohm) on each of `vss` and `vsslna`, with the 50 ohm source and loads and an ideal 1.2 V supply on the board side. `make package` repeats the rows at fast_cold and slow_hot with every wire 30 percent shorter and 30 percent longer, and with 5 ohm of substrate, and kicks the packaged circuit in a transient (`doc/package.rst`).
 
 The chip must provide the following:
 
@@ -217,7 +219,7 @@ You need ngspice 45, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 
 | `make plots`, `make layout-png` | draw `build/typical.png` from the runs of `make typical`, and the pictures of the cores |
 | `make datasheet` | writes `doc/datasheet.md` and its curves from the sign-off run in `build/signoff/geobal` |
 | `make touchstone` | writes `build/touchstone/geobal_CORNER_MODE.s3p` (MODE `highgain` or `lowgain`) for every corner from the sign-off run in `build/signoff/geobal`, and reads each back against the run's Sds21, S11 and gain step |
-| `make package` | runs `package` at fast_cold and slow_hot with every bondwire 30 percent shorter and longer and with 5 ohm of substrate, and the kick in the package (`package/package.toml`), and writes `doc/package_table.rst` |
+| `make package` | runs `package` at fast_cold and slow_hot with every bondwire 30 percent shorter and longer and with 5 ohm of substrate, and the kick in the package (`package/package.toml`), about 12 minutes, and writes `doc/package_table.rst` (`doc/package.rst`) |
 | `make twotone` | runs a two-tone transient on the extracted circuit at typ and at the corner of the least model IIP3, about an hour a run, and writes `doc/twotone_table.rst` (`doc/twotone.rst`) |
 
 CI runs `.ci/run`, which calls `make test`. Every command below `make test` in the table except `make touchstone` runs outside CI, and its results are recorded in `doc/`. `make compare`, `make crossings`, `make mismatch300` and `make twotone` were last run before the cascode was split, so their records describe the circuit of that time. Run times are recorded in `doc/runtime.rst`, the design review in `doc/design_review.rst`, and each design failure met so far in `doc/notes/`.

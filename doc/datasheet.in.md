@@ -54,7 +54,7 @@ The rows of the specification hold at the die's own pins. Bonded into a package,
 
 The LNA's input loop, its load and the current that M2D dumps in low gain return in the LNA domain, and the balun's output currents in the balun domain. With one supply pin and one ground pin those currents share a wire, and the packaged circuit oscillates near 5.3 GHz. Each domain's decoupling is damped, because 20 pF alone resonates with the 1.5 nH of its supply and ground wires near 1 GHz. With the damping resistor shorted, the reflection at `rfin` reaches about 1.05 near 1 GHz at every corner.
 
-The same testbench was run outside the sign-off at fast_cold and slow_hot with every bondwire 30 percent shorter (0.7 nH) and 30 percent longer (1.3 nH), and with 5 ohm of substrate instead of 20 ohm (`make package` on a clean clone of commit c896964, @@PACKAGE_RUN@@). The table gives the worst of both corners and both gain modes.
+The same testbench was run outside the sign-off at fast_cold and slow_hot with every bondwire 30 percent shorter (0.7 nH) and 30 percent longer (1.3 nH), and with 5 ohm of substrate instead of 20 ohm (`make package` on a clean clone of commit 6d90a3e, 2026-12-24, 05:31 to 05:43 UTC). The table gives the worst of both corners and both gain modes.
 
 | Package | Largest reflection | Least mu | Sds21 at 5.2 GHz, high gain |
 |---|---|---|---|
@@ -63,7 +63,7 @@ The same testbench was run outside the sign-off at fast_cold and slow_hot with e
 | 1.3 nH wires | 0.9927 | 1.0579 | 7.9 to 12.6 dB |
 | 5 ohm substrate | 0.9928 | 1.0579 | 10.5 to 15.7 dB |
 
-The largest reflection and the least mu lie at 0.1 GHz in every case and do not move with the wires. In the same run the package was powered up, and at 600 ns a pulse of 1 mV for 20 ps was applied behind the 50 ohm source. @@KICK@@
+The largest reflection and the least mu lie at 0.1 GHz in every case and do not move with the wires. In the same run the package was powered up, and at 600 ns a pulse of 1 mV for 20 ps was applied behind the 50 ohm source. The differential output rang at 3.1 to 4.0 GHz and fell by 66 to 115 dB within 40 ns, in both gain modes at both corners, to below 1 nV, where the run's numerical floor lies. Nothing grew. A testbench from the operating point would not start in this package (the project's note on the package kick), so the kick testbench starts from power-up.
 
 The gain and match in the package are printed only, since the board's matching network belongs to you. The bondwires pull the match and the output L-sections off the band, so Sds21 in the package at 5.2 GHz is {{package_gain}} in high gain.
 
