@@ -203,3 +203,6 @@ The sign-off adds the ``package`` bench, the ``decap`` configuration and the dec
    * - ``make package`` on a clean clone of commit 6d90a3e: the three sweeps of ``package`` at two corners (1 min 21 s), then ``kick`` at fast_cold and slow_hot side by side, each mode about 5 min
      - 11 min 29 s
      -
+   * - ``.ci/run`` on a fresh clone with an empty HOME, with the two supply domains and the package (commit f1b752c, ``signoff/geobal.toml`` 14 min 40 s)
+     - 18 min 42 s
+     -
