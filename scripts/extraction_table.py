@@ -4,8 +4,9 @@ import re
 import sys
 from pathlib import Path
 
+from simlog import LogError, parse
+
 CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold"]
-NOMINAL = re.compile(r"^(\w+) (\w+): (.*)$")
 SPREAD = re.compile(r"^(\w+) (\w+) mismatch: (.*)$")
 SIGMA = re.compile(r"^(\w+)=(\S+)\.\.(\S+)\(sigma (\S+)\)$")
 ROW = re.compile(r"^row (\w+), .*: (\S+) \S+ .* at (\w+), 3sigma of (\d+) samples; 2 values from (\S+) to (\S+)$")
@@ -40,12 +41,12 @@ def read_log(path):
         if match:
             rows[match[1]] = (float(match[5]), float(match[6]), int(match[4]))
             continue
-        match = NOMINAL.match(line)
-        if match and match[2] in CORNERS:
-            pairs = [item.split("=", 1) for item in match[3].split(", ")]
-            if not all(len(pair) == 2 for pair in pairs):
-                fail("unreadable figures in %s: %s" % (path, line))
-            nominal[(match[1], match[2])] = {name: float(value) for name, value in pairs}
+        try:
+            parsed = parse(line, path)
+        except LogError as error:
+            fail(str(error))
+        if parsed and parsed[1] in CORNERS and not parsed[2]:
+            nominal[(parsed[0], parsed[1])] = parsed[3]
     return nominal, sigma, rows
 
 

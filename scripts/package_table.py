@@ -1,9 +1,9 @@
 """The package at the edges of its bondwires and substrate, and the kick, from the logs of signoff sim."""
 
-import math
-import re
 import sys
 from pathlib import Path
+
+from simlog import LogError, parse
 
 CORNERS = ["fast_cold", "slow_hot"]
 CASES = [("", "nominal: 1 nH wires, 20 ohm substrate"), ("lwire=0.7n", "wires 30 % shorter"),
@@ -11,8 +11,6 @@ CASES = [("", "nominal: 1 nH wires, 20 ohm substrate"), ("lwire=0.7n", "wires 30
 MODES = [("", "high"), ("lowgain_", "low")]
 PACKAGE_FIGURES = ["reflection_max", "reflection_ghz", "mu_min", "mu_ghz", "sds21_db", "s11_max_db"]
 KICK_FIGURES = ["early_pp_mv", "late_pp_mv", "decay_db", "ring_ghz"]
-LINE = re.compile(r"^(package|kick) (\w+)((?: \w+=\S+)*): (.*)$")
-PAIR = re.compile(r"^(\w+)=(\S+)$")
 
 
 def fail(message):
@@ -23,19 +21,6 @@ def progress(message):
     print("package_table: " + message, file=sys.stderr, flush=True)
 
 
-def case_of(text):
-    """Parameters of a run as printed, each number written alike (signoff prints 5 as 5.0)."""
-    items = []
-    for item in text.split():
-        name, value = item.split("=", 1)
-        try:
-            value = "%g" % float(value)
-        except ValueError:
-            pass
-        items.append("%s=%s" % (name, value))
-    return " ".join(items)
-
-
 def read_log(path):
     """Figures of every package and kick line of one log, by bench, corner and case."""
     if not Path(path).is_file():
@@ -43,21 +28,14 @@ def read_log(path):
     progress("reading %s" % path)
     found = {}
     for line in Path(path).read_text().splitlines():
-        match = LINE.match(line)
-        if not match or match[2] not in CORNERS:
+        try:
+            parsed = parse(line, path)
+        except LogError as error:
+            fail(str(error))
+        if not parsed or parsed[0] not in ("package", "kick") or parsed[1] not in CORNERS:
             continue
-        figures = {}
-        for item in match[4].split(", "):
-            pair = PAIR.match(item)
-            if not pair:
-                fail("no figures in %s: %s" % (path, line))
-            try:
-                figures[pair[1]] = float(pair[2])
-            except ValueError:
-                fail("unreadable figure %r in %s" % (item, path))
-            if not math.isfinite(figures[pair[1]]):
-                fail("unreadable figure %r in %s" % (item, path))
-        key = (match[1], match[2], case_of(match[3]))
+        bench, corner, case, figures = parsed
+        key = (bench, corner, case)
         if key in found:
             fail("%s holds two lines of %s" % (path, " ".join(key)))
         found[key] = figures

@@ -1,14 +1,13 @@
 """Two-tone intercept against the model, from the logs of signoff sim."""
 
 import csv
-import re
 import sys
 from pathlib import Path
 
+from simlog import LogError, parse
+
 CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold"]
 FIGURES = ["pin_dbm", "iip3_low_dbm", "iip3_high_dbm", "iip3_dbm"]
-LINE = re.compile(r"^twotone (\w+)[^:]*: (.*)$")
-PAIR = re.compile(r"^(\w+)=(\S+)$")
 
 
 def fail(message):
@@ -53,19 +52,13 @@ def read_log(path):
     progress("reading %s" % path)
     found = []
     for line in Path(path).read_text().splitlines():
-        match = LINE.match(line)
-        if not match or match[1] not in CORNERS:
+        try:
+            parsed = parse(line, path)
+        except LogError as error:
+            fail(str(error))
+        if not parsed or parsed[0] != "twotone" or parsed[1] not in CORNERS:
             continue
-        figures = {}
-        for item in match[2].split(", "):
-            pair = PAIR.match(item)
-            if not pair:
-                fail("no figures in %s: %s" % (path, line))
-            try:
-                figures[pair[1]] = float(pair[2])
-            except ValueError:
-                fail("unreadable figure %r in %s" % (item, path))
-        found.append((match[1], figures))
+        found.append((parsed[1], parsed[3]))
     if len(found) != 1:
         fail("%s holds %d lines of two-tone figures, not one" % (path, len(found)))
     corner, figures = found[0]
