@@ -2,13 +2,7 @@ Geobal in its package, powered up and then kicked by a 1 mV, 20 ps pulse
 .include ../cells/geobal.spice
 
 * package
-* The same package as the package deck: one bondwire a pin, two in parallel for a ground pin, and
-* the substrate between the two grounds.
 .param lwire=1n rwire=0.1 rsubstrate=20
-.subckt bondwire board die l=1n r=0.1
-lwire board inner {l}
-rwire inner die {r}
-.ends bondwire
 
 * supply and reference on the board, ramped up together in 200 ns
 * The transient starts from power-up, because from the operating point its first step fails to
@@ -30,17 +24,6 @@ rloadm outmboard 0 50
 elowgain lgdrive 0 vddboard 0 0
 rlowgain lgdrive lowgainboard 1k
 
-* bondwires
-xwrfin rfinboard rfin bondwire l={lwire} r={rwire}
-xwoutp outpboard outp bondwire l={lwire} r={rwire}
-xwoutm outmboard outm bondwire l={lwire} r={rwire}
-xwiref irefboard iref bondwire l={lwire} r={rwire}
-xwlowgain lowgainboard lowgain bondwire l={lwire} r={rwire}
-xwvdd vddboard vdd bondwire l={lwire} r={rwire}
-xwvddlna vddboard vddlna bondwire l={lwire} r={rwire}
-xwvss 0 vss bondwire l={lwire/2} r={rwire/2}
-xwvsslna 0 vsslna bondwire l={lwire/2} r={rwire/2}
-rsubstrate vsslna vss {rsubstrate}
 
 * hold the step to 5 ps from the kick on
 * Left to the truncation error the step grows to 0.5 ns over a ringing of a millivolt. Each edge
@@ -53,6 +36,10 @@ rpace pace 0 1k
 * Gear's method damps a ringing numerically, which would hide a slow growth. The charge tolerance
 * is relaxed as in the tone benches, for the off cascode fingers.
 .options chgtol=1e-12 method=trap
+
+* bondwires, from benches/package_model.spice
+xpackage rfinboard outpboard outmboard irefboard lowgainboard vddboard
++ rfin outp outm iref lowgain vdd vss vddlna vsslna package lwire={lwire} rwire={rwire} rsubstrate={rsubstrate}
 
 xdut rfin outp outm iref lowgain vdd vss vddlna vsslna geobal
 

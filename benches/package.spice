@@ -2,13 +2,7 @@ Geobal in its package, three-port S-parameters from the board, 0.1 to 20 GHz
 .include ../cells/geobal.spice
 
 * package
-* Every pin reaches the die through one bondwire, and each ground pin through two in parallel.
-* The substrate joins the two grounds on the die, which no extraction of the separate cores shows.
 .param lwire=1n rwire=0.1 rsubstrate=20
-.subckt bondwire board die l=1n r=0.1
-lwire board inner {l}
-rwire inner die {r}
-.ends bondwire
 
 * supply and reference on the board
 vdd vddboard 0 {vdd}
@@ -30,17 +24,9 @@ vp3 outmboard 0 dc 0 ac 0 portnum 3 z0 50
 vlowgain lgdrive 0 dc 0
 rlowgain lgdrive lowgainboard 1k
 
-* bondwires
-xwrfin rfinboard rfin bondwire l={lwire} r={rwire}
-xwoutp outpboard outp bondwire l={lwire} r={rwire}
-xwoutm outmboard outm bondwire l={lwire} r={rwire}
-xwiref irefboard iref bondwire l={lwire} r={rwire}
-xwlowgain lowgainboard lowgain bondwire l={lwire} r={rwire}
-xwvdd vddboard vdd bondwire l={lwire} r={rwire}
-xwvddlna vddboard vddlna bondwire l={lwire} r={rwire}
-xwvss 0 vss bondwire l={lwire/2} r={rwire/2}
-xwvsslna 0 vsslna bondwire l={lwire/2} r={rwire/2}
-rsubstrate vsslna vss {rsubstrate}
+* bondwires, from benches/package_model.spice
+xpackage rfinboard outpboard outmboard irefboard lowgainboard vddboard
++ rfin outp outm iref lowgain vdd vss vddlna vsslna package lwire={lwire} rwire={rwire} rsubstrate={rsubstrate}
 
 xdut rfin outp outm iref lowgain vdd vss vddlna vsslna geobal
 

@@ -90,7 +90,7 @@ In the package both rows are least at 0.1 GHz in both modes at every corner, whe
 
 The supply current after `iref` stops falls from 26.2 uA at 1 us to 4.8 uA at 5 us and 1.3 uA at 20 us at typ (28.9, 5.2 and 1.4 uA at slow_hot). Both gain modes give the same tail within 1 nA and the same wake-up within 0.2 ns, because the gain mode changes only where M1's current returns to the supply. MB2's branch is the last to settle at every corner. The tail at each corner is tabled and drawn in the datasheet.
 
-The release run, `signoff run --release` on `signoff/geobal.toml`, `signoff/lna.toml`, `signoff/balun.toml` and `signoff/bias.toml`, recorded in commit 870dd20 (2026-12-23 10:05 UTC), was made before the gain step and ended in SIGNOFF PASS on each. It has not been made again since. What stays in `signoff/pending` are the findings kept open from the layout and the sign-off's labels.
+The release run, `signoff run --release` on `signoff/geobal.toml`, `signoff/lna.toml`, `signoff/balun.toml` and `signoff/bias.toml`, recorded in commit 870dd20 (2026-12-23 10:05 UTC), was made before the gain step and ended in SIGNOFF PASS on each. It has not been made again since. What stays in `signoff/pending` are the findings kept open from the layout, the sign-off's labels and the package kick, and every cell, row and fault of the input pad, which is not built yet.
 
 The bias network is fed from `iref` and holds no self-biased loop, so it needs no start-up circuit. The `supply` and `bias` benches start from power-up with the supply and the reference ramping together, and the benches that start from the operating point set a node guess on `iref` (the note on the reference operating point). The transient gain is within 0.01 dB of Sds21 at every corner, as it must be, since both are referred to the available power of the source. Mu is least at 0.1 GHz, where a 1.6 kohm bleed resistor on each output gives the output port its loss. The bleed was 2 kohm until the output coupling was drawn, which left mu at 1.046 at slow_hot, and the shorter resistor raises the least mu to 1.058 for 0.03 dB of Sds21 (the note on low-frequency mu).
 
@@ -187,7 +187,7 @@ The chip must provide the following:
 - Both grounds on the board's ground plane, close to the pins.
 - A 50 uA reference current sunk into `iref`, and `lowgain` as a 1.2 V CMOS level.
 - The matching network on the board. The rows of the specification hold at the die's own pins, where the 50 ohm source and loads are defined. In the package the bondwires detune the match and the output L-sections, and the gain and match there are printed only.
-- ESD protection at `rfin`, which the IP does not hold yet (`input-pad` in `signoff/pending`).
+- ESD protection at `rfin`, which the IP does not hold yet (`rfpad`, `esd-clamp` and `esd` in `signoff/pending`).
 
 ## Blocks
 
@@ -235,7 +235,7 @@ CI runs `.ci/run`, which calls `make test`. Every command below `make test` in t
 | `bias` | transient from power-up, then the supply 0.1 V lower | `dlna_pct dvb_mv dvbal_mv vds_balun_v`, and the levels and branch currents |
 | `step` | transient with no tone, `lowgain` up at 50 ns and down at 400 ns with 1 ns edges through 1 kohm | `settle_up_ns settle_down_ns settle_ns` (the later of M1's current in `Ls` and the load current in `Ld` within 2 %), `lna_settle_ns load_settle_ns`, `ilna_high_ma ilna_low_ma ilna_dip_pct` (M1), `iload_high_ma iload_low_ma` (`Ld`), `mid_min_v` |
 | `standby` | transient with no tone, `iref` stopped at 1 us and back at 51 us with 10 ns edges, in both gain modes | `standby_ua idd_1us_ua idd_5us_ua idd_20us_ua wake_us` and the settled branch currents, the same with the prefix `lowgain_`, and `standby_worst_ua wake_worst_us` |
-| `package` | the IP in its package, every pin on a bondwire (parameter `lwire`, 1 nH, each ground pin half of it) with the 50 ohm ports and the supply on the board, and `rsubstrate` (20 ohm) between `vsslna` and `vss`, three-port S-parameters from 0.1 to 20 GHz in 10 MHz steps, in high gain and then in low gain | `reflection_max reflection_ghz mu_min mu_ghz sds21_db s11_max_db`, the same with the prefix `lowgain_`, and `reflection_worst mu_worst` (the worse of both modes) |
+| `package` | the IP in its package, every pin on a bondwire (`benches/package_model.spice`, shared with `kick`; parameter `lwire`, 1 nH, each ground pin half of it) with the 50 ohm ports and the supply on the board, and `rsubstrate` (20 ohm) between `vsslna` and `vss`, three-port S-parameters from 0.1 to 20 GHz in 10 MHz steps, in high gain and then in low gain | `reflection_max reflection_ghz mu_min mu_ghz sds21_db s11_max_db`, the same with the prefix `lowgain_`, and `reflection_worst mu_worst` (the worse of both modes) |
 | `kick` | outside CI (`package/package.toml`): the same package from power-up, kicked at 600 ns by a 1 mV, 20 ps pulse behind the 50 ohm source, 40 ns, in both modes | `early_pp_mv late_pp_mv` (differential output 1 to 5 ns after the kick and over the last 4 ns), `decay_db ring_ghz`, the same with the prefix `lowgain_`, and `decay_worst_db` |
 | `balun` | the balun alone at 5.2 GHz, `vbin` driven through the LNA's output network (`signoff/balun.toml`) | `phase_error_deg imbalance_db` |
 | `levels` | the bias block alone from power-up (`signoff/bias.toml`) | `idd_ma vb_v vbal_v` |
