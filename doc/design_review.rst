@@ -156,7 +156,7 @@ The plan was reviewed before any circuit was drawn, by hand calculation against 
      - signoff's Magic flow does not extract the kit's ESD diodes, so a correct input pad would fail LVS, its extraction would hold only the pad metal, and a swapped-diode fault would change nothing that is simulated.
      - serious
      - The pad cell is to sign off on the project's own extracted netlist, with both diodes identified by the kit's KLayout LVS deck.
-     - Belongs to the input pad, which is not built yet (``input-pad`` in ``signoff/pending``).
+     - Belongs to the input pad, which is not built yet (``rfpad`` and ``rfpad-extraction`` in ``signoff/pending``).
    * - DR29
      - One row on abs(Z) of ``decap`` at 0.9 GHz, within 6 to 12 ohm, sits on its own edge, because 8 ohm is close to the reactance of 20 pF there. A correct cell can fail it at fast_cold and a shorted resistor can pass it.
      - serious
@@ -166,7 +166,7 @@ The plan was reviewed before any circuit was drawn, by hand calculation against 
      - The pad diodes protect the pad, not M1, whose gate sits behind ``Cin`` and would see most of a fast edge.
      - serious
      - A secondary clamp at M1's gate, and an ``esd`` row on M1's peak gate-to-source voltage.
-     - Belongs to the input pad, which is not built yet (``input-pad`` in ``signoff/pending``).
+     - Belongs to the input pad, which is not built yet (``esd-clamp`` and ``esd`` in ``signoff/pending``).
    * - DR31
      - The signal current through ``Cc`` returns through both ground wires, and the substrate joins the two grounds on the die, while the package was to be run with nominal wires only.
      - moderate
@@ -186,7 +186,7 @@ The plan was reviewed before any circuit was drawn, by hand calculation against 
      - A window on the pad's capacitance wider than about 7 percent would pass a pad drawn on the wrong top metal.
      - minor
      - The window is 5 percent of the extracted value.
-     - Belongs to the input pad, which is not built yet (``input-pad`` in ``signoff/pending``).
+     - Belongs to the input pad, which is not built yet (``rfpad-capacitance`` in ``signoff/pending``).
    * - DR35
      - ``step_settle`` read the loss resistor of ``Ld``, which in low gain carries a quarter of M1's current, and called it the LNA current. M1's own current was never read, and it dips by 8 to 13 percent while the lines cross.
      - serious

@@ -6,7 +6,7 @@ The rows of the specification are taken at the die's own pins. The ``package`` b
 Runs
 ----
 
-``make package`` runs ``signoff sim signoff/geobal.toml package`` at fast_cold and slow_hot with the deck's parameters as built, with ``lwire`` at 0.7 nH and 1.3 nH (every wire 30 percent shorter and longer, the ground wires with it), and with ``rsubstrate`` at 5 ohm. It then runs the ``kick`` bench of ``package/package.toml`` at the same two corners, and ``scripts/package_table.py`` writes the table below from the logs. The figures come from ``make package`` on a clean clone of commit 6d90a3e (2026-12-24, 05:31 to 05:43 UTC), which holds the circuit of the sign-off run of commit c896964.
+``make package`` runs ``signoff sim signoff/geobal.toml package`` at fast_cold and slow_hot with the deck's parameters as built, with ``lwire`` at 0.7 nH and 1.3 nH (every wire 30 percent shorter and longer, the ground wires with it), and with ``rsubstrate`` at 5 ohm. It then runs the ``kick`` bench of ``package/package.toml`` at the same two corners, and ``scripts/package_table.py`` writes the table below from the logs. The figures come from ``make package`` on a clean clone of commit 6d90a3e (2026-12-24, 05:31 to 05:43 UTC), on the extracted cores, which hold the circuit of the sign-off run of commit c896964.
 
 The ``kick`` deck powers the package up from zero (the supply and ``iref`` ramp in 200 ns), lets it settle until 600 ns, and then applies a pulse of 1 mV for 20 ps behind the 50 ohm source. It keeps the differential output from 10 ns before the pulse to 40 ns after it, first in high gain and then in low gain. The record gives the peak-to-peak output from 1 to 5 ns after the pulse and over the last 4 ns, their ratio as the decay, and the frequency of the ringing from 0.5 to 5 ns. A transient from the operating point would not start in this package, as the note on the package kick describes.
 

@@ -61,7 +61,7 @@ The rows of the specification hold at the die's own pins. Bonded into a package,
 
 The LNA's input loop, its load and the current that M2D dumps in low gain return in the LNA domain, and the balun's output currents in the balun domain. With one supply pin and one ground pin those currents share a wire, and the packaged circuit oscillates near 5.3 GHz. Each domain's decoupling is damped, because 20 pF alone resonates with the 1.5 nH of its supply and ground wires near 1 GHz. With the damping resistor shorted, the reflection at `rfin` reaches about 1.05 near 1 GHz at every corner.
 
-The same testbench was run outside the sign-off at fast_cold and slow_hot with every bondwire 30 percent shorter (0.7 nH) and 30 percent longer (1.3 nH), and with 5 ohm of substrate instead of 20 ohm (`make package` on a clean clone of commit 6d90a3e, 2026-12-24, 05:31 to 05:43 UTC). The table gives the worst of both corners and both gain modes.
+The same testbench was run outside the sign-off at fast_cold and slow_hot with every bondwire 30 percent shorter (0.7 nH) and 30 percent longer (1.3 nH), and with 5 ohm of substrate instead of 20 ohm (`make package` on the extracted cores in a clean clone of commit 6d90a3e, 2026-12-24, 05:31 to 05:43 UTC). The table gives the worst of both corners and both gain modes.
 
 | Package | Largest reflection | Least mu | Sds21 at 5.2 GHz, high gain |
 |---|---|---|---|
