@@ -206,3 +206,6 @@ The sign-off adds the ``package`` bench, the ``decap`` configuration and the dec
    * - ``.ci/run`` on a fresh clone with an empty HOME, with the two supply domains and the package (commit f1b752c, ``signoff/geobal.toml`` 14 min 40 s)
      - 18 min 42 s
      -
+   * - ``.ci/run`` on a fresh clone with an empty HOME, after the shared package model and log reader (commit 876c3f8, ``signoff/geobal.toml`` 13 min 57 s)
+     - 16 min 57 s
+     -
