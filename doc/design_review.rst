@@ -267,3 +267,8 @@ The plan was reviewed before any circuit was drawn, by hand calculation against 
      - serious
      - The ``overdrive`` bench and its row, M1's peak gate-to-source and gate-to-drain voltage within 2.5 V in standby at every corner, and the peaks of M2 and the LNA drain printed in standby and at 0 dBm in high gain.
      - ``overdrive`` at every corner. With the clamp the gate itself stays between -0.96 and 2.18 V, but M1's source rings on ``Ls`` and the gate-to-source peak is 2.76 V at typ and 2.96 V at fast_cold on the extraction, so the row stands in ``signoff/pending`` with three attempts (the note on the overdrive clamp).
+   * - DR51
+     - At 85 C with typical and fast transistors ``standby_current`` exceeds 1 uA: mirror leakage holds ``vb`` high enough for M1 to conduct.
+     - moderate
+     - None in the circuit; the datasheet and the README state it.
+     - ``standby-hot`` in ``signoff/pending``.

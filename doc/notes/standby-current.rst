@@ -107,7 +107,7 @@ The bleed is drawn in the bias core as ``xrbleed``, an rppd from ``pg`` to ``vdd
      - 0.5655 V
      - 0.4802 V
 
-The ``standby`` bench on the whole circuit with the new core (``signoff sim signoff/geobal.toml standby --corner C --samples 0``, typ and slow_hot at 00:16 UTC, slow_cold and fast_cold at 00:18 UTC on 2026-12-24) now meets ``standby_current`` at every corner. The two gain modes agree within 1 nA and 0.2 ns, and the table gives the worse of them.
+The ``standby`` bench on the whole circuit with the new core (``signoff sim signoff/geobal.toml standby --corner C --samples 0``, typ and slow_hot at 00:16 UTC, slow_cold and fast_cold at 00:18 UTC on 2026-12-24) now meets ``standby_current`` at the four sign-off corners. The two gain modes agree within 1 nA and 0.2 ns, and the table gives the worse of them. The row fails at 85 C with typical and fast transistors: there the bleed does not hold the PMOS mirror off against the leakage, the reference diode holds ``vb`` high enough for M1 to conduct, and the supply current stays above 1 uA (``standby-hot`` in ``signoff/pending``).
 
 .. list-table::
    :header-rows: 1

@@ -37,7 +37,7 @@ The cost of the split to the high-gain rows, measured on the schematic before th
 
 ### Standby
 
-The radio enters standby by stopping `iref`. The reference diodes then drain `vb` and `vbal` in weak inversion, so the LNA and balun currents fall away over tens of microseconds rather than at once. A 0.74 Mohm rppd from the PMOS mirror's gate line `pg` to `vdd` carries the off current of the NMOS copy of the reference (xmn1), which would otherwise keep the PMOS mirror slightly on and hold the supply current above 1 uA at typ and 85 C (the note on the standby current). It takes about 1.5 percent of the reference while running. When `iref` returns, the slowest branch is MB2, whose gate sits behind `Cg` and the 5.7 kohm `Rb2`. The IP needs no standby input and holds no switch in the RF path.
+The radio enters standby by stopping `iref`. The reference diodes then drain `vb` and `vbal` in weak inversion, so the LNA and balun currents fall away over tens of microseconds rather than at once. A 0.74 Mohm rppd from the PMOS mirror's gate line `pg` to `vdd` carries the off current of the NMOS copy of the reference (xmn1), which would otherwise keep the PMOS mirror slightly on and hold the supply current above 1 uA at typ and slow_hot (the note on the standby current). It takes about 1.5 percent of the reference while running. At 85 C with typical or fast transistors it is not enough, and the `standby_current` row fails there. When `iref` returns, the slowest branch is MB2, whose gate sits behind `Cg` and the 5.7 kohm `Rb2`. The IP needs no standby input and holds no switch in the RF path.
 
 The `standby` bench starts from the running state, stops `iref` with a 10 ns edge, reads the supply current 1, 5, 20 and 50 us later, then steps `iref` back to 50 uA and times the return of the currents in `Ld`, `Lt`, `Lbp` and `Lbm` to within 1 percent of their final values. It runs once in each gain mode. The project's rows are `standby_current` (at most 1 uA, 50 us after the stop) and `wake` (at most 1 us), each the worse of both modes at every corner.
 

@@ -44,6 +44,8 @@ The low-gain rows are the project's own: `gain_step`, `step_settle`, `step_headr
 
 Stop the current into `iref` to put Geobal in standby, and start it again to wake it. No other input is needed. The reference diodes drain their lines in weak inversion, so the supply current falls as a tail rather than at once. The table gives that tail after `iref` stops with a 10 ns edge, and the time after `iref` returns within which the LNA current and the three balun currents all stay within 1 percent of their final values. Each figure is the worse of the two gain modes, from bench `standby` of {{run}}. The rows `standby_current` (at most 1 uA at 50 us) and `wake` (at most 1 us) are the project's own.
 
+The `standby_current` row is met at the four corners in the table. It fails at 85 C with typical and fast transistors, where leakage through the bias mirrors holds the supply current above 1 uA.
+
 {{standby_tail}}
 
 Allow for the tail if your system budgets the standby current over short idle periods. The wake-up is set by the gate of MB2, which charges behind `Cg`, and it sits well inside the receive-to-transmit turnaround of 802.11.
@@ -88,7 +90,7 @@ Keep a strong tone away from `rfin` in standby. With +10 dBm at 5.2 GHz while `i
 
 ## Operating conditions
 
-The figures hold over the process corners of the kit, a supply from 1.08 to 1.32 V and a temperature from -40 to 85 C. The sign-off judges every row at the four corners below. The slow corners take the low supply and the fast corner the high one. The other crossings of process, supply, temperature and passives were run once outside the sign-off and are recorded in the project's document Crossings, where every row is met. That record was made before the cascode was split for the gain step, so it describes the earlier circuit, and it has not been run again on this one.
+The figures hold over the process corners of the kit, a supply from 1.08 to 1.32 V and a temperature from -40 to 85 C, except the `standby_current` row (section Standby). The sign-off judges every row at the four corners below. The slow corners take the low supply and the fast corner the high one. The other crossings of process, supply, temperature and passives were run once outside the sign-off and are recorded in the project's document Crossings, where every row is met. That record was made before the cascode was split for the gain step, so it describes the earlier circuit, and it has not been run again on this one.
 
 {{corners}}
 

@@ -46,6 +46,8 @@ The low-gain rows are the project's own: `gain_step`, `step_settle`, `step_headr
 
 Stop the current into `iref` to put Geobal in standby, and start it again to wake it. No other input is needed. The reference diodes drain their lines in weak inversion, so the supply current falls as a tail rather than at once. The table gives that tail after `iref` stops with a 10 ns edge, and the time after `iref` returns within which the LNA current and the three balun currents all stay within 1 percent of their final values. Each figure is the worse of the two gain modes, from bench `standby` of `signoff run signoff/geobal.toml` of commit ff92a10, 2026-12-24 14:47 to 15:13 UTC (verdict OPEN). The rows `standby_current` (at most 1 uA at 50 us) and `wake` (at most 1 us) are the project's own.
 
+The `standby_current` row is met at the four corners in the table. It fails at 85 C with typical and fast transistors, where leakage through the bias mirrors holds the supply current above 1 uA.
+
 | Corner | 1 us (uA) | 5 us (uA) | 20 us (uA) | 50 us (uA) | Wake-up (us) |
 |---|---|---|---|---|---|
 | typ | 26.292 | 4.842 | 1.307 | 0.579 | 0.377 |
@@ -82,7 +84,7 @@ Keep a strong tone away from `rfin` in standby. With +10 dBm at 5.2 GHz while `i
 
 ## Operating conditions
 
-The figures hold over the process corners of the kit, a supply from 1.08 to 1.32 V and a temperature from -40 to 85 C. The sign-off judges every row at the four corners below. The slow corners take the low supply and the fast corner the high one. The other crossings of process, supply, temperature and passives were run once outside the sign-off and are recorded in the project's document Crossings, where every row is met. That record was made before the cascode was split for the gain step, so it describes the earlier circuit, and it has not been run again on this one.
+The figures hold over the process corners of the kit, a supply from 1.08 to 1.32 V and a temperature from -40 to 85 C, except the `standby_current` row (section Standby). The sign-off judges every row at the four corners below. The slow corners take the low supply and the fast corner the high one. The other crossings of process, supply, temperature and passives were run once outside the sign-off and are recorded in the project's document Crossings, where every row is met. That record was made before the cascode was split for the gain step, so it describes the earlier circuit, and it has not been run again on this one.
 
 | Corner | MOS | Supply | Temperature | Resistors, capacitors, HBT |
 |---|---|---|---|---|
